@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------
+# Makefile             Build, tests and sign-off of the modulator
+# ----------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup decoder test signoff sweep pending clean
+
+all: decoder
+
+# ---- Set-up ----------------------------------------------------------
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in signoff ngspice yosys; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@touch $@
+
+# ---- Decoder gate netlist --------------------------------------------
+decoder: build/decoder/decoder.spice
+
+build/decoder/decoder.spice: rtl/decoder.sv rtl/synth.tcl
+	@mkdir -p build/decoder
+	yosys -q -l build/decoder/synth.log -c rtl/synth.tcl
+
+# ---- Tests and sign-off ----------------------------------------------
+test: setup decoder
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup decoder
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@cat signoff/pending
+
+# ---- Loop studies ------------------------------------------------------
+sweep: setup
+	$(PYTHON) -m ctdsm.sweep
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+* ----------------------------------------------------------------------
+* modulator_fixture.spice  Supplies, references and clock of the modulator
+* ----------------------------------------------------------------------
+* Needs trel (reset release) from the deck. The input sources are the deck's own.
+
+* supplies, 100 ns ramp
+VAVDD   AVDD  0 pwl(0 0 100n {vdd})
+VDVDD   DVDD  0 pwl(0 0 100n {dvdd})
+VAVSS   AVSS  0 0
+VDVSS   DVSS  0 0
+
+* bench references through their source impedance
+VREFP   REFPS 0 0.85
+RREFP   REFPS VREFP 1
+VREFN   REFNS 0 0.35
+RREFN   REFNS VREFN 1
+VVCM    VCMS  0 0.6
+RVCM    VCMS  VCM 50
+
+* clock and reset through 50 ohm
+VCLK    CLKS  0 pulse(0 {dvdd} 2.5n 50p 50p 2.45n 5n)
+RCLK    CLKS  CLK 50
+VRST    RSTS  0 pwl(0 0 {trel} 0 {trel+50p} {dvdd})
+RRST    RSTS  RST_N 50
+
+* device under test, output pins loaded like a pad driver input
+XDUT    VINP VINN VREFP VREFN VCM CLK RST_N DOUT1 DOUT0 AVDD AVSS DVDD DVSS ctdsm
+CDOUT1  DOUT1 0 20f
+CDOUT0  DOUT0 0 20f

@@ -1,0 +1,186 @@
+# ----------------------------------------------------------------------
+# post.py              Figures from bench output files
+# ----------------------------------------------------------------------
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from ctdsm import measure
+from ctdsm.measure import MeasureError
+
+CLOCK_HZ   = 200e6
+BAND_HZ    = 3e6
+FULL_SCALE = 1.0         # V peak-to-peak differential
+VCM        = 0.6
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def table(name, columns, min_rows=2):
+    return measure.read_table(os.path.join(run_folder(), name), columns, min_rows)
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ---- Benches ------------------------------------------------------------
+
+def loopgain(args):
+    for file, vector, prefix in (("dm_loop.dat", "tdm", ""), ("cm_loop.dat", "tcm", "cmfb_")):
+        data = table(file, ["frequency", f"real({vector})", f"imag({vector})"], 20)
+        gain = data[f"real({vector})"] + 1j * data[f"imag({vector})"]
+        ugb, margin = measure.loop_margins(data["frequency"], gain)
+        show(f"{prefix}ugb_mhz", ugb / 1e6)
+        show(f"{prefix}pm_deg", margin)
+
+
+def swing(args):
+    data = table("swing.dat", ["vod", "vid"], 20)
+    least, middle = measure.gain_within(data["vod"], data["vid"], args.swing)
+    show("gain_db", 20 * np.log10(middle))
+    show("swing_gain_db", 20 * np.log10(least))
+
+
+def startup(args):
+    columns = ["time", "vdd_a", "i_a", "vdd_b", "i_b", "vdd_c", "i_c"]
+    data = table("startup.dat", columns, 20)
+    times = []
+    for case in "abc":
+        supply, current = data[f"vdd_{case}"], data[f"i_{case}"]
+        final = current[-1]
+        if final < args.min_ua * 1e-6:
+            raise MeasureError(f"case {case}: final current {final * 1e6:.3g} uA, "
+                               f"the bias did not start")
+        reached = np.nonzero(supply >= 0.98 * supply[-1])[0]
+        start = data["time"][reached[0]]
+        settle = measure.settling_time(data["time"], current, start, 0.05 * final)
+        show(f"settle_{case}_us", settle * 1e6)
+        times.append(settle)
+    show("settle_us", measure.worst(times) * 1e6)
+
+
+def settle(args):
+    """Threshold settling after each register edge of the decoder.
+
+    A threshold counts from the register edge to its last excursion beyond
+    the band before the comparators sample, just ahead of the next CLKC
+    rise. The band is centred on the value late in the evaluation phase,
+    when the comparator kickback has died away. Kickback after the sampling
+    instant is passed over, unless the threshold was still outside the band
+    when it was sampled.
+    """
+    columns = ["time", "clk", "clkc"] + [f"th{k}" for k in range(3)]
+    data = table("settle.dat", columns, 100)
+    t = data["time"]
+    edges = measure.crossings(t, data["clk"], args.dvdd / 2, rising=True)
+    samples = measure.crossings(t, data["clkc"], args.dvdd / 2, rising=True)
+    edges = edges[edges >= args.after_ns * 1e-9]
+    if len(edges) < 2:
+        raise MeasureError("fewer than two register clock edges")
+    tolerance = args.tol_mv * 1e-3
+    times = []
+    for start, following in zip(edges[:-1], edges[1:]):
+        sample = samples[(samples > start) & (samples < following)]
+        if len(sample) != 1:
+            raise MeasureError(f"{len(sample)} comparator clock edges between register edges")
+        end = following - args.guard_ns * 1e-9
+        instant = sample[0] - args.sample_ns * 1e-9
+        for k in range(3):
+            trace = data[f"th{k}"]
+            final = np.interp(end, t, trace)
+            if abs(np.interp(instant, t, trace) - final) <= tolerance:
+                window_end = instant
+            else:
+                window_end = end
+            times.append(measure.settling_time(t, trace, start, tolerance, final=final,
+                                               end=window_end))
+    show("settle_ns", measure.worst(times) * 1e9)
+
+
+def read_codes(name, dvdd):
+    data = table(name, ["time", "clk", "rst_n", "dout1", "dout0", "int1p", "int1n", "int2p", "int2n"], 100)
+    t = data["time"]
+    release = measure.crossings(t, data["rst_n"], dvdd / 2, rising=True)
+    if len(release) != 1:
+        raise MeasureError(f"reset released {len(release)} times, expected once")
+    edges, codes = measure.sample_codes(t, data["clk"], [data["dout1"], data["dout0"]],
+                                        dvdd / 2, first_edge=release[0])
+    return data, edges, codes
+
+
+def level(codes):
+    """Output level in full-scale units, -1 to +1."""
+    return (np.asarray(codes) - 1.5) / 1.5
+
+
+def dc(args):
+    data, edges, codes = read_codes("dc.dat", args.dvdd)
+    mean = measure.code_mean(codes, args.skip, args.count)
+    measured = level(mean) * FULL_SCALE / 2
+    show("code_mean", mean)
+    show("input_v", measured)
+    show("error_pct", abs(measured - args.input) / FULL_SCALE * 100)
+
+
+def sine(args):
+    data, edges, codes = read_codes("sine.dat", args.dvdd)
+    if len(codes) < args.skip + args.count:
+        raise MeasureError(f"{len(codes)} codes, {args.skip + args.count} needed")
+    window = codes[args.skip:args.skip + args.count]
+    band = int(BAND_HZ / CLOCK_HZ * args.count)
+    show("sndr_db", measure.sndr_db(level(window), args.bin, band))
+    inside = (data["time"] >= edges[args.skip]) & (data["time"] <= edges[args.skip + args.count - 1])
+    for stage in ("int1", "int2"):
+        peak = max(np.max(np.abs(data[f"{stage}{side}"][inside] - VCM)) for side in "pn")
+        show(f"{stage}_peak_mv", peak * 1e3)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ctdsm.post")
+    sub = parser.add_subparsers(dest="bench", required=True)
+    sub.add_parser("loopgain").set_defaults(run=loopgain)
+    p = sub.add_parser("swing")
+    p.add_argument("--swing", type=float, default=0.6, help="V differential")
+    p.set_defaults(run=swing)
+    p = sub.add_parser("startup")
+    p.add_argument("--min-ua", type=float, default=5.0)
+    p.set_defaults(run=startup)
+    p = sub.add_parser("settle")
+    p.add_argument("--dvdd", type=float, default=float(os.environ.get("SIGNOFF_DVDD", "0") or 0))
+    p.add_argument("--tol-mv", type=float, default=2.0)
+    p.add_argument("--after-ns", type=float, default=0.0)
+    p.add_argument("--guard-ns", type=float, default=0.25, help="final value this far before the next register edge")
+    p.add_argument("--sample-ns", type=float, default=0.1, help="sampling instant this far before CLKC rises")
+    p.set_defaults(run=settle)
+    for name, run, skip, count in (("dc", dc, 32, 256), ("sine", sine, 32, 1088)):
+        p = sub.add_parser(name)
+        p.add_argument("--dvdd", type=float, default=float(os.environ.get("SIGNOFF_DVDD", "0") or 0))
+        p.add_argument("--skip", type=int, default=skip)
+        p.add_argument("--count", type=int, default=count)
+        if name == "dc":
+            p.add_argument("--input", type=float, default=0.25, help="V differential")
+        else:
+            p.add_argument("--bin", type=int, default=5)
+        p.set_defaults(run=run)
+    args = parser.parse_args(argv)
+    if getattr(args, "dvdd", 1) <= 0:
+        print("post: the digital supply is unknown (SIGNOFF_DVDD or --dvdd)", file=sys.stderr)
+        return 2
+    try:
+        args.run(args)
+    except MeasureError as error:
+        print(f"post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

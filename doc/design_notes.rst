@@ -1,0 +1,242 @@
+.. ----------------------------------------------------------------------
+.. design_notes.rst     Design failures and their fixes
+.. ----------------------------------------------------------------------
+
+Design notes
+============
+
+Each note records a failure met while the modulator was designed: what
+failed, the cause and the fix. Figures name the run that gave them.
+
+1 Loop
+------
+
+1.1 DC gain of the loop below one
+   The behavioural loop (``tests/test_loop.py``) returned a mean level of
+   0.739 LSB for a half-scale input of 0.750 LSB. The resonator feeds
+   g x2 back into INT1, and x2 sits near (1 + k0) v, so the signal
+   transfer at DC is k1 / (k1 + g (1 + k0)) = 0.987. This is a gain error
+   of 0.33 % of full scale at half scale, inside the 1 % DC row, and the
+   test now expects it.
+
+2 Blocks
+--------
+
+2.1 OTA loop gain read at the resonator notch
+   The first ``ota1`` and ``ota2`` runs at ss_m20C_1v08 and ss_85C_1v08
+   reported a unity-gain frequency near 1.6 MHz. The benches close the
+   resonator, so the loop gain has a notch near the NTF zeros, and at the
+   ss corners it dips below unity there. The phase-margin code took the
+   first fall through unity. It now takes the last one and reads the phase
+   as a lag of 0 to 360 degrees, and ``tests/test_measure.py`` holds a
+   notched loop gain.
+
+2.2 OTA output common mode, gain and CMFB margin
+   The first OTA1 cut sat 60 mV low in output common mode, because its
+   fixed load and its tail were mirrored at unequal drain voltages. A
+   replica of half the first stage now biases the fixed load. The DC gain
+   was 43 dB. A small cross-coupled PMOS pair on the first stage and a
+   longer second-stage device raised it to 56 dB. The tail fell into triode
+   at ss_m20C_1v08 and got its own bias density. The CMFB margin was 46
+   degrees with long CMFB-controlled loads, which went back to 0.25 um.
+
+2.3 OTA bandwidth on the real bias
+   With the constant-gm bias in place of a fixed 20 uA, the current at
+   ss_m20C_1v08 is 57 % of typical and OTA2 reached only 268 MHz in
+   its integrator. The Miller capacitors were trimmed to 0.28 pF (OTA1)
+   and 0.29 pF (OTA2), which gives 473 MHz and 302 MHz there.
+
+2.4 Matrix switches at the low supply
+   Switches of minimum length at the taps had a resistance of 358 kohm a
+   square at ss_m20C_1v08, because VTN plus VTP exceeds the supply. With
+   L = 0.35 um the thresholds fall (NMOS 0.62 V to about 0.44 V) and the
+   PMOS wells sit on TAP7, which gives tau 0.339 ns against 0.35 ns.
+
+2.5 Comparator reference kickback
+   The thresholds were pulled 30 to 40 % towards zero, because the
+   reference pair draws channel charge from the high-impedance reference
+   nodes. Dummy devices clocked in antiphase on REFP and REFN cancel it.
+
+2.6 Decoder select registers merged
+   Yosys merged the equal select registers of the three comparators. The
+   first netlist mapped the flip-flops before synthesis to keep 27 of them
+   (1012 transistors), which made the whole-modulator transient about three
+   times slower. The registers are now shared, and the twelve selects that
+   compensation never raises are tied low, which leaves 6 flip-flops and
+   304 transistors. The function is unchanged at the ports. Note 3.7 later
+   kept the DAC register apart from the selects (7 flip-flops, 346
+   transistors).
+
+3 Benches
+---------
+
+3.1 Maximum time step of the modulator transient
+   The first DC run had not passed 300 ns after ten minutes. The deck gave
+   ``.tran 10p``, and ngspice limits its largest step to the print step,
+   so every 5 ns period took at least 500 steps. The print step is now
+   0.5 ns and the step follows the truncation error.
+
+3.2 Time step too small on VREFP
+   The first sine run stopped at 503 ns with a time step of 6e-22 s on
+   VREFP, where the reference reached the DAC switches through the 1 ohm
+   bench source alone. Each DAC now has 2 pF of cmim on VREFP and VREFN,
+   the on-chip decoupling the references need anyway. The DC run at
+   ff_m20C_1v32 still stopped the same way at 1.383 us. Three reruns of that
+   deck were made: with itl4=100 alone it stopped at the same instant, with
+   the trapezoidal method it finished, and with gear, itl4=100, rshunt=1e12
+   and abstol=1e-10 it finished too (code mean error 0.65 %). The modulator
+   decks use the last set, so that gear keeps damping the switching edges.
+
+3.3 Threshold settling read at the comparator edge
+   The first settle post took the settled value just before the next
+   register edge, while the comparators were still recovering from their
+   own kickback, and reported 4.9 ns at typical. The value is now read late
+   in the evaluation phase, after the kickback, and the threshold is judged
+   just before the comparator clock rises. The same run then gives 1.23 ns.
+
+3.4 Length of the whole-modulator transient
+   The modulator has about 700 PSP transistors. Each 5 ns period takes
+   about 75 time steps, most of them at the two clock edges, and each step
+   about four Newton iterations of 10 ms. The sine bench therefore needs
+   about an hour of one core, against the plan's 20 minutes, and the DC
+   bench about 21 minutes for 1.86 us. Sharing the decoder registers cut
+   the device count by 700, the 0.5 ns print step removed the 10 ps step
+   limit, and reltol 1e-3 in place of 1e-4 cut the steps by 2.5 times. The
+   budget is still missed. The record is already at its least (32 codes
+   after release, 1088 in the spectrum).
+
+3.5 Comparator offset of the outer comparators
+   Eight mismatch samples of the schematic quantizer gave an offset sigma
+   of 5.2 mV for comparator 1 but 9.3 mV and 9.5 mV for comparators 0 and
+   2. The 30 samples of the CI run gave 6.29, 6.85 and 8.96 mV. The outer thresholds need up to 0.22 V of differential voltage on
+   each input pair of the StrongARM, so each pair runs far from balance,
+   loses gain there, and the latch mismatch is referred to the input
+   through less gain. Earlier changes to the comparator (kickback dummies
+   on the reference pair, a stronger latch, inverters ahead of the SR
+   latch) fixed threshold errors of 10 to 40 mV but did not address the
+   mismatch. This was the first recorded attempt on the offset rows.
+
+   The second attempt split the tail: one pair sets INP against REFP and
+   the other REFN against INN, each on its own narrow tail, so both pairs
+   sit near balance at every threshold. The latch NMOS went to 8u/0.25u
+   and the latch PMOS to 6u/0.18u, because the kit's fixed spread of L
+   dominated at 0.13u, and a NOR SR latch behind one inverter a side
+   replaced the NAND latch. Its offset bench starts each step with CLK
+   high and runs a reset phase before the evaluation, because a start with
+   CLK low left the tail node above its gates and moved the thresholds by
+   up to 7 mV. That bench agreed within 0.14 mV with a slower reference of
+   two full cycles at 5 ps steps on two samples. Thirty samples at typ gave
+   4.82, 3.49 and 4.08 mV (comparators 1, 0, 2). The third attempt took
+   12u/0.6u pairs, 2u tails, a 10u/0.3u latch NMOS and 2.9u kickback
+   dummies, and gave 3.99, 2.96 and 3.62 mV, with the decision at 1 mV in
+   0.85 ns at ss_85C_1v08 and threshold settling within 2.32 ns at every
+   corner. It is not yet the project's comparator: in the whole modulator
+   the DC bench with it stopped at ss_m20C_1v08 with a time step too small
+   on CLK at 1.604 us, under the trapezoidal rule. The committed comparator
+   and its figures above stand, and the three offset rows stay on the
+   pending list until the third attempt runs through every corner.
+
+3.6 Sine bench: no transistor SNDR yet
+   First recorded attempt on sndr_transistor. The sine run with gear,
+   reltol 1e-3 and itl4=100 stopped at 3.83 us with a time step too small
+   on VREFP, and the run of the CI sign-off, with rshunt=1e12 and
+   abstol=1e-10 added, stopped the same way at 4.87 us. No figure was
+   printed. The 640 codes that the first of these wrote before it stopped
+   were fitted with a sine at the input frequency. The residual gives an
+   SNDR of about 49 dB, with a flat in-band floor near -57 dB a bin, where
+   the behavioural loop gives 68 dB and a shaped floor with the same
+   estimate. A flat floor is error that the loop does not shape, which
+   enters at the summing node of INT1. The simulator tolerance was the
+   first suspect (reltol 1e-3 is 0.6 mV on a 0.6 V summing node), so the
+   same deck was run to 1.75 us at reltol 1e-4 (52 minutes of one core).
+   Its 238 codes give about 47 dB with the same floor, against 49 dB from
+   the same number of codes at reltol 1e-3, so the tolerance is not the
+   cause. The error is in the circuit, and the DAC1 units (inter-symbol
+   interference of their switched edges, and charge injected into the
+   summing node) are the next suspects. The row stays on the pending
+   list.
+
+3.7 Intersymbol interference from the decoder's register outputs
+   Second recorded attempt on sndr_transistor. The CI run of 578f24d gave
+   49.5 dB. A scratch copy of the sine deck (not kept in the project)
+   with the quantizer, clock buffer and decoder replaced by an ideal
+   sampler and registers gave 69.2 dB, so the
+   transistor OTAs, loop filter and DACs were not the cause. A regression
+   of the INT1 step in each period on the input and the DAC levels of the
+   old partial record left 2.0 mV rms (0.12 mV with the ideal quantizer),
+   and the residue followed each DAC bit's transitions: HD2 stood at
+   -47 dBc. Synthesis had merged DAC2 with three select registers, so one
+   dfrbp_1 drove about 150 fF, and its output rose about 100 ps slower
+   than it fell (a bench of the flip-flop alone: 591 ps against 493 ps at
+   150 fF, 343 ps against 295 ps at 60 fF). A rising and a falling bit
+   then deliver different charge, an error the loop does not shape. The
+   DAC and the one-hot level now sit in separate kept registers, the reset
+   code is 3 so that every DAC bit comes from the same QN output, and the
+   first inverter of each DAC unit has a 1.65 um PMOS. In a scratch bench
+   of one dfrbp_1 driving both DACs through its QN output, the charges of
+   a rising and a falling bit then differ by 0.011, -0.051, -0.067 and
+   0.014 fC at typ, ff_m20C_1v32, ss_85C_1v08 and ss_m20C_1v08 (the 2 um
+   PMOS left 0.9 to 1.3 fC). The scratch copy of the sine deck with these
+   changes gave 69.1 dB, with all three DAC bits switching 447 to 454 ps
+   after the falling clock edge. The sine bench gave 68.6 dB at typ, both
+   from ``signoff sim signoff/ctdsm.toml sine --corner typ`` and in the CI
+   run of d4de38f.
+
+3.8 Time step too small in the DC bench at ss_85C_1v08
+   With the new decoder the DC bench stopped at 814.003 ns at
+   ss_85C_1v08 with a time step of 6e-22 s on CLK, under gear, itl4=100,
+   rshunt=1e12 and abstol=1e-10. The same deck stopped at the same instant
+   with itl4=500 and gmin=1e-11, so more iterations do not help. The deck
+   that signoff wrote, run by ngspice with only the method changed to the
+   trapezoidal rule, ran through. In the CI run of d4de38f the DC bench
+   with trap gave a code mean of 2.2344 at all four corners (0.52 % of
+   full scale), against 0.26 % and 0.65 % from gear at ss_m20C_1v08 and
+   ff_m20C_1v32 with the same circuit, one code in 256 apart. The DC bench
+   now uses trap. The sine bench kept gear, with which it ran through at
+   typ here, until note 3.9.
+
+3.9 Time step too small in the sine bench on another machine
+   The CI run of 258a581 ended SIGNOFF FAIL after 3406 s. Its netlists
+   differ from those of d4de38f, whose CI run was SIGNOFF OPEN, only in
+   comments and in the order in which Yosys writes the decoder's
+   zero-volt sources. The part of its log that was seen does not name the
+   failed row. Here, ``signoff sim signoff/ctdsm.toml sine --corner typ``
+   on 258a581 ran through with gear in 78 minutes and gave 68.63 dB, the
+   figure of the CI run of d4de38f, and in an earlier .ci/run of 258a581
+   here, stopped before its sine bench ended, the DC, settle and other
+   benches gave the figures of that run too. A sine run takes
+   longer than 3406 s here, so the sine bench most likely stopped early
+   on the CI machine, where the last bits of the arithmetic can differ.
+
+   The DC deck that stops at 814.003 ns at ss_85C_1v08 under gear (note
+   3.8), written by ``signoff sim`` for d4de38f, was run again by ngspice
+   alone. It stops at the same instant
+   with KLU in place of Sparse (trouble node VREFP in place of CLK) and
+   with device bypass off. Run under gdb with invalid floating-point
+   operations trapped from the start of the transient, it raised none
+   before the stop, so no model returned a NaN. At that instant the master
+   latches of three decoder flip-flops are switching. Any small change of
+   the run moves or removes the stop: with gear, a largest step of 0.25 ns
+   or the default abstol without rshunt (ngspice on that deck), and 50 fF
+   on the clock pin or the clock source straight on the pin (``signoff
+   sim`` on scratch copies of d4de38f, not kept) each ran through that
+   corner, while trap with 50 fF on the clock pin stopped at typ (938 ns)
+   and at ss_m20C_1v08 (603 ns). On the schematic at typ, the sine bench
+   gave 68.63 dB with gear (``signoff sim`` on 258a581), 70.28 dB with
+   gear and 50 fF on the clock pin (a scratch copy of 258a581) and
+   71.45 dB with trap (a scratch copy, then the CI run of 9adf044), so the
+   SNDR figure moves by about 3 dB with the path of the simulation.
+
+   The cause is not found. The sine bench now uses the trapezoidal rule,
+   as the DC bench does: on this machine, with the netlists of 258a581,
+   trap ran the sine bench through at typ (71.45 dB, 64 minutes) and the
+   DC bench at all four corners. To stand in for another machine's
+   arithmetic, a copy of the DC bench with the input moved by 0.1 uV, which
+   sends the simulation down another path, also ran through under trap at
+   all four corners (code mean 2.2344). The CI run of 9adf044 then gave
+   SIGNOFF OPEN with 71.45 dB. A copy of the sine bench with the tone's
+   amplitude moved by 0.1 uV, run beside it, stopped under trap at
+   5.778 us at typ with a time step too small. The trapezoidal rule does
+   not remove the stop, and a stop of this kind can still end a
+   whole-modulator run on another machine. The cause stays open for the
+   corner work, where the whole modulator runs at every corner.

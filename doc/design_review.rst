@@ -1,0 +1,204 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst    Review findings and the runs that cover them
+.. ----------------------------------------------------------------------
+
+Design review
+=============
+
+1 Findings on the architecture
+------------------------------
+
+The architecture was reviewed before any circuit was designed, by working
+concrete cases at the worst corners. Each finding below changed the plan.
+The table gives the failing case, its severity, the fix and the test or run
+that now covers it, with the result of that run. Figures marked *model*
+come from the behavioural loop. The others come from the schematic
+benches of the CI sign-off run on a clean clone (``.ci/run``), with
+estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 24 34
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, result
+   * - R1
+     - high
+     - The NTF peak at ff_m20C_1v32 (RC products at 0.80 of nominal) rose
+       near 9, so SQNR fell to 52-60 dB and INT2 swung past 0.4 V a side.
+     - Coefficients chosen over RC 0.80-1.22 and loop delay 0.53-0.68 Ts
+       (k1 0.45, k2 1.05, g 0.004, k0 0.5).
+     - ``make sweep`` (*model*, ideal integrators, -3 dBFS at 903 kHz):
+       worst SQNR 64.2 dB at RC 0.80 with 0.68 Ts, 69.0 dB at typical.
+       dc_error at all four corners.
+   * - R2
+     - high
+     - UGB scales with 1/(RC) and falls to 0.82 of typical at the ss
+       corners, below the 400 MHz row for a 500 MHz design.
+     - Typical targets raised to 550 MHz (OTA1) and 340 MHz (OTA2).
+     - ota1_ugb and ota2_ugb at all four corners, see section 2.
+   * - R3
+     - high
+     - Short-channel matrix switches have no overdrive at the 0.49-0.71 V
+       taps at ss_m20C_1v08.
+     - Long-channel transmission gates (L 0.35 um), PMOS wells on TAP7.
+     - Bench ``matrix`` (switch resistance against tap voltage, 0.45 to
+       0.75 V): tau 0.339 ns at ss_m20C_1v08 against 0.35 ns (row
+       matrix_tau), worst switch resistance 2.76 kohm, and 0.22 to
+       0.29 ns at the other corners.
+   * - R4
+     - high
+     - Clock to select after a register with decoding behind it is
+       0.84-1.1 ns at the slow corner, which leaves the matrix 1.4 ns.
+     - Decoding ahead of the register, selects and DAC bits registered
+       directly, DOUT encoded from the registered DAC bits.
+     - threshold_settling, timed from the decoder clock pin: 2.21 ns at ss_m20C_1v08, 2.00 ns at
+       ss_85C_1v08, 1.23 ns at typical and 0.82 ns at ff_m20C_1v32.
+   * - R5
+     - high
+     - Ramp-based offset runs of 60 quantizer samples need about 33
+       core-hours.
+     - Bisection of each threshold within one run.
+     - CPU-time table in section 3.
+   * - R6
+     - medium
+     - The DC window could open while the bias was still starting.
+     - Reset released at 0.4 us, after the bias, and checked in the bench.
+     - Row dc_bias_settled (OTA1 bias node between reset release and the
+       end of the window): at most 0.6 uV at every corner.
+   * - R7
+     - medium
+     - The plan used rhigh matching for rppd, so DAC1 was oversized, and
+       the DAC1 body capacitance on the OTA1 summing node was not budgeted.
+     - DAC1 units of 2 um x 230 um, their capacitance part of the OTA1
+       load.
+     - Benches ``ota1`` and ``ota2`` load each OTA with the real loop
+       filter, DAC units, the other integrator and the comparators. The
+       kit model gives about 27 fF a unit end, not the 0.14 pF estimated.
+   * - R8
+     - medium
+     - Data-weighted averaging later moves a reference by five taps in one
+       cycle.
+     - Matrix sized for tau 0.35 ns now.
+     - threshold_settling with the 3-to-0 and 0-to-3 steps first.
+   * - R9
+     - medium
+     - INT2 swings 0.15 V a side at typical and up to 0.28 V at the worst
+       crossing.
+     - OTA2 and the comparator inputs sized for 0.3 V a side.
+     - Rows int2_swing and int1_swing from the sine bench at typ in the CI
+       run of 9adf044: 260 mV (INT2) and 172 mV (INT1) a side, both met.
+       Model worst crossing 4.05 LSB (253 mV a side) from ``make sweep``.
+
+2 Findings of the second review
+-------------------------------
+
+A second reading of the plan found four more cases. Each is kept as a row
+of the project's configuration or a change to a bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by, result
+   * - S1
+     - At AVDD = 1.08 V an integrator output at 0.90 V leaves the OTA with
+       little gain, and no row showed the loss on a -3 dBFS tone.
+     - Both OTAs hold their gain to 0.3 V a side at 1.08 V. Gain against
+       output voltage is measured at every corner.
+     - Rows ota1_swing_gain and ota2_swing_gain (least gain over 0.3 V a
+       side, at least 40 dB): least 46.5 dB (OTA1) and 44.9 dB (OTA2), both at
+       ss_85C_1v08.. The curve enters the model when
+       the model is built.
+   * - S2
+     - One offset figure a sample for three comparators passes a true sigma
+       of 10 mV, whether it is the worst or the mean of the three.
+     - Each comparator's signed offset is its own figure, each held to
+       6 mV.
+     - Rows offset_sigma (comparator 1), offset_low_sigma and
+       offset_high_sigma: 30 samples gave 6.29 mV (comparator 1),
+       6.85 mV (comparator 0) and 8.96 mV (comparator 2). All three miss
+       and stay on the pending list.
+   * - S3
+     - A tone at 1.001 MHz puts its third harmonic just outside 3 MHz, so
+       SNDR does not count it.
+     - Tone at bin 5 of 1088 (919 kHz) in the sine bench, bin 37 of 8192
+       (903 kHz) in the loop sweep. The third harmonic and its Hann
+       leakage lie inside the band.
+     - ``tests/test_measure.py`` counts a third harmonic at bin 15 of 1088
+       in full.
+   * - S4
+     - A fast supply ramp can start the bias through its own capacitance,
+       so a dead start-up branch passes.
+     - The start-up bench also ramps in 1 ms and starts from the
+       zero-current state at full supply.
+     - bias_startup, worst of the three cases: 0.074 us at ss_85C_1v08, the worst case of the
+       three, against 2 us.
+
+3 CPU time of the benches
+-------------------------
+
+Every bench was timed on its first run at the typical corner, one ngspice
+thread, with ``time signoff sim signoff/ctdsm.toml BENCH --corner typ`` on
+the 8-core machine while other simulations ran beside it. The table gives
+the user CPU time of that run and the number of runs that CI makes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Bench
+     - CPU time a run
+     - Runs in CI
+     - Note
+   * - ota1, ota2
+     - 12.6 s, 12.5 s
+     - 4 each, 4 more for the planted fault
+     - AC, four loop-gain analyses
+   * - ota1_swing, ota2_swing
+     - 3.3 s, 3.4 s
+     - 4 each
+     - DC sweep
+   * - startup
+     - 5.0 s
+     - 4
+     - three cases to 1.01 ms
+   * - matrix
+     - 11.9 s
+     - 4
+     - DC sweep of one switch
+   * - settle
+     - 199 s
+     - 4
+     - 76 ns, quantizer, decoder and clock buffer
+   * - offset
+     - about 600 s a sample
+     - 30
+     - bisection, 12 steps of two cycles for each comparator
+   * - dc
+     - 1264 s
+     - 4
+     - whole modulator, 1.86 us
+   * - sine
+     - 3813 s
+     - 1
+     - whole modulator, 6.02 us, decoder of design note 3.7, trapezoidal
+       rule (design note 3.9); gear took 4705 s on the same netlists
+
+The whole of CI took 4053 s (67.5 minutes) on a clean clone of commit
+578f24d, against an aim of 30 minutes, with the sine bench on the critical
+path. Its transient stopped at 4.87 us of 6.02 us after about 65 minutes of
+one core. The CI run of commit 5dbdf76 ran the whole sine transient and
+took 4168 s. With the decoder of design note 3.7 (346 transistors) one sine
+run at typ took about 70 minutes of one core, far past the plan's 20
+minutes, and the CI run of commit d4de38f took 4064 s. With the sine
+bench on the trapezoidal rule, the CI run of commit 9adf044 took 4016 s
+(66.9 minutes). The
+30 offset samples ran beside it in the same CI run, about 2 minutes of one
+core each, so the 600 s of the first run above came from a loaded machine.

@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------
+# synth.tcl            Decoder gate netlist on sg13g2_stdcell
+# ----------------------------------------------------------------------
+# Run from the project root: yosys -q -c rtl/synth.tcl
+
+set kit     $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+set liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+set models  $kit/spice/sg13g2_stdcell.spice
+set out     build/decoder
+
+# ---- Cell set ----------------------------------------------------------
+set flops {sg13g2_dfrbp_1}
+set gates {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_nand3_1 sg13g2_nor3_1
+           sg13g2_xnor2_1 sg13g2_a21oi_1 sg13g2_o21ai_1}
+set ties  {sg13g2_tielo sg13g2_tiehi}
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc excluded {library keep} {
+    set flags {}
+    foreach {match name} [regexp -all -inline {cell\s*\(\s*"?(\w+)"?\s*\)} $library] {
+        if {$name ni $keep} {
+            lappend flags -dont_use $name
+        }
+    }
+    return $flags
+}
+
+file mkdir $out
+set library [read_text $liberty]
+
+# ---- Synthesis ---------------------------------------------------------
+yosys read_liberty -lib $liberty
+yosys read_slang rtl/decoder.sv
+yosys hierarchy -check -top decoder
+yosys proc
+yosys setattr -set keep 1 w:dac_q %ci1 w:level_q %ci1 %u c:* %i
+yosys synth -top decoder -flatten
+
+# The kept DAC and level registers stay apart, so each DAC bit drives the
+# DAC and the output encoder alone. The three comparators share the level
+# register, and the twelve selects that compensation never raises become
+# ties. Data-weighted averaging will need separate selects again.
+yosys dfflibmap -liberty $liberty {*}[excluded $library $flops]
+yosys abc -liberty $liberty {*}[excluded $library $gates]
+yosys opt_clean
+yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+yosys opt_clean -purge
+yosys check -assert
+
+# ---- SPICE names -------------------------------------------------------
+yosys cd decoder
+yosys splitnets -ports
+yosys rename -hide w:*
+yosys opt_clean -purge
+yosys rename clk CLK
+yosys rename rst_n RST_N
+foreach {bus width} {comp 3 sel 24 dac 3 dout 2} {
+    for {set i 0} {$i < $width} {incr i} {
+        yosys rename "$bus\[$i\]" [string toupper $bus]$i
+    }
+}
+
+# ---- Supply pins -------------------------------------------------------
+yosys add -inout DVDD 1
+yosys add -inout DVSS 1
+yosys tee -q -o $out/instances.txt select -list t:sg13g2_*
+foreach line [split [read_text $out/instances.txt] \n] {
+    if {$line ne ""} {
+        set instance [lindex [split $line /] end]
+        yosys connect -port $instance VDD DVDD
+        yosys connect -port $instance VSS DVSS
+    }
+}
+yosys cd
+
+# The kit's SPICE port order replaces the Liberty one for write_spice.
+set stubs {}
+foreach {line name ports} [regexp -all -inline -line {^\.subckt\s+(\w+)\s+(.*)$} [read_text $models]] {
+    if {$name in [concat $flops $gates $ties]} {
+        set ports [string trim $ports]
+        append stubs "module $name ([join $ports {, }]);\n"
+        append stubs "  inout [join $ports {, }];\nendmodule\n"
+    }
+}
+set handle [open $out/cells.v w]
+puts -nonewline $handle $stubs
+close $handle
+yosys read_verilog -lib $out/cells.v
+
+# ---- Netlist -----------------------------------------------------------
+yosys setattr -mod -unset top decoder
+yosys write_spice -neg DVSS -pos DVDD $out/decoder.spice
+
+# ---- Checks ------------------------------------------------------------
+set netlist [read_text $out/decoder.spice]
+set expected [list CLK RST_N]
+foreach {bus width} {COMP 3 SEL 24 DAC 3 DOUT 2} {
+    for {set i 0} {$i < $width} {incr i} {
+        lappend expected $bus$i
+    }
+}
+lappend expected DVDD DVSS
+regexp -line {^\.SUBCKT decoder (.*)$} $netlist match ports
+if {$ports ne [join $expected]} {
+    error "decoder ports differ from the matrix interface: $ports"
+}
+if {[regexp {[\[\]]} $netlist]} {
+    error "bracketed net name in $out/decoder.spice"
+}
+
+# ---- Cell report -------------------------------------------------------
+set used [dict create]
+foreach line [split $netlist \n] {
+    if {[string match X* $line]} {
+        dict incr used [lindex $line end]
+    }
+}
+set devices [dict create]
+foreach line [split [read_text $models] \n] {
+    if {[regexp {^\.subckt\s+(\w+)} $line match name]} {
+        dict set devices $name 0
+    } elseif {[regexp {^X\S+\s.*sg13_lv_[np]mos} $line]} {
+        dict incr devices $name
+    }
+}
+set transistors 0
+foreach {name count} $used {
+    incr transistors [expr {$count * [dict get $devices $name]}]
+}
+puts "decoder cells:"
+foreach name [lsort [dict keys $used]] {
+    puts [format "  %-18s %3d" $name [dict get $used $name]]
+}
+puts "decoder transistors: $transistors"

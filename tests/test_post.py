@@ -1,0 +1,187 @@
+# ----------------------------------------------------------------------
+# test_post.py         Bench figures from known output files
+# ----------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from ctdsm import measure, post
+
+
+def write(folder, name, columns, rows):
+    lines = [" ".join(columns)]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(rows)]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+# ---- Loop gain ---------------------------------------------------------
+
+def loop_file(folder, name, vector, gain_scale=1.0, pole2=1e8):
+    freq = np.logspace(3, 10, 701)
+    gain = gain_scale * 1e4 / ((1 + 1j * freq / 1e4) * (1 + 1j * freq / pole2))
+    write(folder, name, ["frequency", f"real({vector})", f"imag({vector})"],
+          [freq, gain.real, gain.imag])
+
+
+def test_loopgain(folder, capsys):
+    loop_file(folder, "dm_loop.dat", "tdm")
+    loop_file(folder, "cm_loop.dat", "tcm", pole2=1e9)
+    assert post.main(["loopgain"]) == 0
+    got = figures(capsys)
+    assert got["ugb_mhz"] == pytest.approx(78.6, rel=3e-3)
+    assert got["pm_deg"] == pytest.approx(51.8, abs=0.3)
+    assert got["cmfb_pm_deg"] > 80
+
+
+def test_loopgain_without_cmfb_file_fails(folder):
+    loop_file(folder, "dm_loop.dat", "tdm")
+    assert post.main(["loopgain"]) == 1
+
+
+def test_loopgain_with_swapped_vector_fails(folder):
+    loop_file(folder, "dm_loop.dat", "tcm")
+    loop_file(folder, "cm_loop.dat", "tcm")
+    assert post.main(["loopgain"]) == 1
+
+
+# ---- Start-up ----------------------------------------------------------
+
+def startup_file(folder, taus, finals=(20e-6, 20e-6, 20e-6)):
+    t = np.linspace(0, 3e-6, 3001)
+    rows = [t]
+    for tau, final in zip(taus, finals):
+        supply = np.minimum(t / 0.1e-6, 1.0) * 1.2
+        current = final * (1 - np.exp(-np.maximum(t - 0.1e-6, 0) / tau))
+        rows += [supply, current]
+    write(folder, "startup.dat", ["time", "vdd_a", "i_a", "vdd_b", "i_b", "vdd_c", "i_c"], rows)
+
+
+@pytest.mark.parametrize("taus", [(0.1e-6, 0.2e-6, 0.1e-6), (0.2e-6, 0.1e-6, 0.1e-6)])
+def test_startup_takes_worst_case(folder, capsys, taus):
+    startup_file(folder, taus)
+    assert post.main(["startup"]) == 0
+    got = figures(capsys)
+    start = 0.098e-6
+    expected = 0.1e-6 - start + 0.2e-6 * math.log(20)
+    assert got["settle_us"] == pytest.approx(expected * 1e6, rel=0.01)
+
+
+def test_dead_bias_fails(folder):
+    startup_file(folder, (0.1e-6, 0.1e-6, 0.1e-6), finals=(20e-6, 20e-6, 1e-9))
+    assert post.main(["startup"]) == 1
+
+
+# ---- Threshold settling ------------------------------------------------
+
+def settle_file(folder, taus, steps=(0.19, -0.19, 0.06, -0.06), kick=0.0, late=0.0):
+    period, step = 5e-9, 5e-12
+    t = np.arange(0, period * (len(steps) + 1), step)
+    clock = np.where((t % period) >= period / 2, 1.2, 0.0)
+    comparator_clock = 1.2 - clock
+    rows = [t, clock, comparator_clock]
+    for tau in taus:
+        value = np.zeros_like(t)
+        level = 0.0
+        for n, jump in enumerate(steps):
+            edge = n * period + period / 2
+            after = t >= edge
+            target = level + jump
+            value[after] = target + (level - target) * np.exp(-(t[after] - edge - late) / tau) * (t[after] - edge >= late) \
+                + (level - target) * (t[after] - edge < late)
+            # comparator kickback just after the sampling instant
+            kicked = (t >= edge + period / 2 + 0.02e-9) & (t < edge + period / 2 + 0.3e-9)
+            value[kicked] += kick
+            level = target
+        rows.append(value)
+    write(folder, "settle.dat", ["time", "clk", "clkc", "th0", "th1", "th2"], rows)
+    return math.log(0.19 / 2e-3)
+
+
+@pytest.mark.parametrize("taus", [(0.1e-9, 0.3e-9, 0.2e-9), (0.3e-9, 0.1e-9, 0.2e-9)])
+def test_settle_takes_worst_step(folder, capsys, taus):
+    ratio = settle_file(folder, taus)
+    assert post.main(["settle", "--dvdd", "1.2"]) == 0
+    assert figures(capsys)["settle_ns"] == pytest.approx(0.3 * ratio, rel=0.02)
+
+
+def test_kickback_after_sampling_is_passed_over(folder, capsys):
+    ratio = settle_file(folder, (0.1e-9, 0.1e-9, 0.1e-9), kick=0.02)
+    assert post.main(["settle", "--dvdd", "1.2"]) == 0
+    assert figures(capsys)["settle_ns"] == pytest.approx(0.1 * ratio, rel=0.02)
+
+
+def test_threshold_unsettled_at_sampling_counts_past_it(folder, capsys):
+    settle_file(folder, (0.1e-9, 0.1e-9, 0.1e-9), kick=0.02, late=2.2e-9)
+    assert post.main(["settle", "--dvdd", "1.2"]) == 0
+    assert figures(capsys)["settle_ns"] > 2.8
+
+
+def test_settle_without_clock_edges_fails(folder):
+    write(folder, "settle.dat", ["time", "clk", "clkc", "th0", "th1", "th2"],
+          [np.linspace(0, 1e-9, 200)] + [np.zeros(200)] * 5)
+    assert post.main(["settle", "--dvdd", "1.2"]) == 1
+
+
+# ---- Output codes ------------------------------------------------------
+
+def code_file(folder, name, codes, int2_amplitude=0.1, vdd=1.2):
+    period, step = 5e-9, 0.1e-9
+    release = 2 * period + 1e-9
+    t = np.arange(0, (len(codes) + 3) * period, step)
+    clock = np.where((t % period) >= period / 2, vdd, 0.0)
+    reset = np.where(t >= release, vdd, 0.0)
+    # codes change after each falling edge, the first one after the edge at 3.5 Ts
+    index = np.clip(np.floor((t - 0.5 * period) / period).astype(int) - 2, 0, len(codes) - 1)
+    value = np.where(t < 3.5 * period, 2, np.asarray(codes)[index])
+    int2 = int2_amplitude * np.sin(2 * np.pi * t / (40 * period))
+    write(folder, name, ["time", "clk", "rst_n", "dout1", "dout0", "int1p", "int1n", "int2p", "int2n"],
+          [t, clock, reset, vdd * (value >> 1 & 1), vdd * (value & 1), 0.6 - 0.5 * int2, 0.6 + 0.5 * int2,
+           0.6 + int2, 0.6 - int2])
+
+
+@pytest.mark.parametrize("code, error", [(2.25, 0.0), (2.0, 25 / 3), (0.75, 50.0)])
+def test_dc_error(folder, capsys, code, error):
+    pattern = {2.25: [2, 2, 2, 3], 2.0: [2], 0.75: [0, 1, 1, 1]}[code]
+    codes = (pattern * 300)[:300]
+    code_file(folder, "dc.dat", codes)
+    assert post.main(["dc", "--dvdd", "1.2", "--skip", "4", "--count", "256"]) == 0
+    got = figures(capsys)
+    assert got["code_mean"] == pytest.approx(code)
+    assert got["error_pct"] == pytest.approx(error, abs=1e-4)
+
+
+def test_dc_short_record_fails(folder):
+    code_file(folder, "dc.dat", [2] * 100)
+    assert post.main(["dc", "--dvdd", "1.2"]) == 1
+
+
+def test_dc_without_supply_value_fails(folder, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DVDD", raising=False)
+    code_file(folder, "dc.dat", [2] * 300)
+    assert post.main(["dc"]) == 2
+
+
+def test_sine_figures(folder, capsys):
+    n = 1088
+    wave = 1.5 + 1.49 * np.sin(2 * np.pi * 5 * np.arange(n + 80) / n)
+    codes = np.clip(np.round(wave), 0, 3).astype(int)
+    code_file(folder, "sine.dat", codes, int2_amplitude=0.15)
+    assert post.main(["sine", "--dvdd", "1.2", "--skip", "8", "--count", str(n)]) == 0
+    got = figures(capsys)
+    # the first sampled code is the reset code, the first loop code the next
+    expected = measure.sndr_db((codes[7:7 + n] - 1.5) / 1.5, 5, 16)
+    assert got["sndr_db"] == pytest.approx(expected, abs=1e-3)
+    assert got["int2_peak_mv"] == pytest.approx(150, rel=0.01)
+    assert got["int1_peak_mv"] == pytest.approx(75, rel=0.01)

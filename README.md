@@ -1,0 +1,114 @@
+# CTDSM: continuous-time delta-sigma modulator on IHP SG13G2
+
+A second-order, 2-bit continuous-time delta-sigma modulator for one receive
+channel of an ultrasound beamformer. It converts a 3 MHz band at 200 MS/s
+with 1.2 V sg13_lv devices of IHP SG13G2, for 62 dB SNDR on a -3 dBFS tone.
+Full scale is 1.0 Vpp differential from a bench reference. Excess loop
+delay is compensated digitally: a reference-switching matrix moves the
+thresholds of the three comparators by half the previous output level, in
+place of the active adder ahead of the quantizer.
+
+## 1 Block diagram
+
+The loop filter is a cascade of two active-RC integrators with
+switched-resistor feedback DACs and one resonator resistor. The decoder
+registers the code on the falling clock edge and drives both the DACs and
+the matrix.
+
+```
+ VINP,VINN -- Rin --+-- INT1 (OTA1, C1) -- R12 --+-- INT2 (OTA2, C2) --+--> 3 comparators --+
+                    ^   ^                         ^                     |      ^ REFPk,REFNk |
+                    |   +------ Rg (resonator) ---|---------------------+      |             |
+                  DAC1 (3 units)                DAC2 (3 units)           matrix 3 x 8 <- ladder
+                    ^                             ^                            ^ SEL[23:0]   |
+                    +---------- DAC[2:0] ---------+-------- decoder (CLKB) ----+ <-----------+
+                                                              |
+ CLK --> clock buffer --> CLKC (comparators), CLKB (decoder)  +--> DOUT[1:0]
+```
+
+## 2 Results
+
+The table below gives every row of the sign-off with its figures from one
+run of `.ci/run` on a clean clone of commit 9adf044, 66.9 minutes on
+8 cores. Every figure comes from the schematic with estimated wire loads.
+Nothing is drawn or extracted yet, and no figure comes from the loop model
+yet. The whole modulator runs on transistors at every corner in the DC
+bench and at the typical corner in the sine bench. The sine figure moves
+by about 3 dB with the integration method and the path of the simulation
+(68.63 dB under gear in the CI run of d4de38f, 71.45 dB under the
+trapezoidal rule in the CI run of 9adf044, both on the schematic), and a whole-
+modulator run can still stop with a time step too small on a path that
+this machine did not take (design note 3.9).
+
+| Row | Limit | typ | ss_m20C_1v08 | ss_85C_1v08 | ff_m20C_1v32 | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| sndr | ≥ 62 dB | | | | | model | not measured, pending |
+| sndr_mismatch | ≥ 56 dB | | | | | model | not measured, pending |
+| sndr_stretch | ≥ 68 dB | | | | | model | stretch, the model is not built |
+| sndr_transistor | ≥ 62 dB | 71.45 | | | | sine | met |
+| dc_error | ≤ 1 % FS | 0.5208 | 0.5208 | 0.5208 | 0.5208 | dc | met |
+| model_agreement | ≤ 0.75 % FS | | | | | dc | not measured, pending |
+| offset_sigma | ≤ 6 mV | 6.286 (sigma, 30 samples) |  |  |  | offset | missed, pending |
+| threshold_settling | ≤ 2.5 ns | 1.124 | 2.108 | 1.888 | 0.7337 | settle | met |
+| ota1_ugb | ≥ 400 MHz | 663.9 | 472.8 | 490.2 | 903 | ota1 | met |
+| ota1_pm | ≥ 55 deg | 76.03 | 77.96 | 79.42 | 71.67 | ota1 | met |
+| ota1_cmfb_pm | ≥ 55 deg | 66.05 | 68.1 | 65.21 | 64.58 | ota1 | met |
+| ota2_ugb | ≥ 250 MHz | 414.8 | 302.1 | 309.7 | 558.1 | ota2 | met |
+| ota2_pm | ≥ 55 deg | 77.84 | 78.72 | 80.19 | 75.21 | ota2 | met |
+| ota2_cmfb_pm | ≥ 55 deg | 69.54 | 71.01 | 68.14 | 68.38 | ota2 | met |
+| bias_startup | ≤ 2 us | 0.04221 | 0.04869 | 0.07363 | 0.04338 | startup | met |
+| power | ≤ 6 mW | 3.725 |  |  |  | dc | met |
+| decoder_bench | ≤ 0 | | | | | logic | not measured, pending |
+| decoder_reset | ≤ 0 | | | | | logic | not measured, pending |
+| decoder_setup_slack | ≥ 0 ns | | | | | flow | not measured, pending |
+| decoder_hold_slack | ≥ 0 ns | | | | | flow | not measured, pending |
+| decoder_route_violations | ≤ 0 | | | | | flow | not measured, pending |
+| offset_low_sigma | ≤ 6 mV | 6.85 (sigma, 30 samples) |  |  |  | offset | missed, pending |
+| offset_high_sigma | ≤ 6 mV | 8.956 (sigma, 30 samples) |  |  |  | offset | missed, pending |
+| ota1_swing_gain | ≥ 40 dB | 54.73 | 56.18 | 46.49 | 59.57 | ota1_swing | met |
+| ota2_swing_gain | ≥ 40 dB | 53.08 | 53.53 | 44.9 | 57.69 | ota2_swing | met |
+| matrix_tau | ≤ 0.35 ns | 0.2441 | 0.3393 | 0.2922 | 0.2166 | matrix | met |
+| dc_bias_settled | ≤ 2 mV | 0.0001 | 0.0001 | 0 | 0.0002 | dc | met |
+| int2_swing | ≤ 300 mV | 260.1 | | | | sine | met |
+| int1_swing | ≤ 300 mV | 172.3 | | | | sine | met |
+
+## 3 Use
+
+Two commands do all set-up on a fresh machine, from the root of a clone:
+
+| Command | What it does |
+|---|---|
+| `make signoff` | installs the Python packages, builds the decoder netlist from its RTL and runs `signoff run` on every configuration in `signoff/`, the main job |
+| `make test` | installs the Python packages, builds the decoder netlist and runs the unit tests of the measurement code and the loop model |
+
+`.ci/run` runs `make test`, then `make signoff`, and prints the open items
+of `signoff/pending`. `make sweep` prints the loop-coefficient sweep over
+RC products and loop delay, and `make pending` the open items.
+
+The project needs these tools on the machine: `signoff`, the sign-off
+command that judges every row of the specification, ngspice 45 with the
+OSDI models of the kit, Yosys with read_slang, the IHP SG13G2 kit under
+`$PDK_ROOT`, and Python 3. The Makefile installs numpy, scipy, matplotlib
+and pytest from PyPI. Only a run whose last line reads `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+
+## 4 Files
+
+The design is kept as follows.
+
+| Path | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block: bias, ota1, ota2, loop_filter, dac, comparator, ladder, matrix, quantizer, clock_buffer, and the top level ctdsm |
+| `rtl/decoder.sv`, `rtl/synth.tcl` | compensation decoder and its Yosys mapping onto sg13g2_stdcell (`make decoder` writes `build/decoder/decoder.spice`) |
+| `benches/` | ngspice decks, one a bench |
+| `ctdsm/` | measurement code of the benches (`python3 -m ctdsm.post`), the behavioural loop and the coefficient sweep |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests, and planted faults under `tests/faults/` |
+| `doc/` | design review table and design notes |
+
+## 5 Open items
+
+Every figure not yet met, and every part of the specification not yet
+built, is listed in `signoff/pending` with its reason. The loop model, the
+quantizer layout, the logic bench and flow of the decoder and the datasheet
+are not built yet.
