@@ -4,7 +4,9 @@ CTDSM half-scale DC input, code mean and power
 * ----------------------------------------------------------------------
 .include $ROOT/spice/ctdsm.spice
 .include $ROOT/build/decoder/decoder.spice
-.param trel = 400n
+* RST_N rises in the middle of a CLK low phase, 1.25 ns from either edge
+.param supply_start = 0
+.param trel = 201.25n
 .include $ROOT/benches/modulator_fixture.spice
 
 * +0.25 V differential, half of full scale
@@ -13,12 +15,14 @@ RINP    INPS  VINP 50
 VINN    INNS  0 0.475
 RINN    INNS  VINN 50
 
-* Gear stopped with a time step too small at ss_85C_1v08, on the same
-* instant whatever its iteration limit. The trapezoidal rule runs through.
-.options method=trap reltol=1e-3 itl4=100 rshunt=1e12 abstol=1e-10
+* The step is capped at 100 ps, a fiftieth of the clock period. Longer
+* steps let a Newton iteration run away through a deciding comparator
+* into NaN, and the run then stops with a time step too small (design
+* note 3.11).
+.options method=trap reltol=1e-3 itl4=100 rshunt=1e12 abstol=1e-10 klu
 .save v(clk) v(rst_n) v(dout1) v(dout0) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.ibota1)
 + v(avdd) v(dvdd) i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vvcm)
-.tran 0.5n 1.86u
+.tran 0.5n 1.66u 0 100p
 
 .control
 run
@@ -32,19 +36,19 @@ let int2n = v(xdut.o2n)
 wrdata dc.dat clk rst_n dout1 dout0 int1p int1n int2p int2n
 
 * bias settled before the window opens
-meas tran vbias_rel find v(xdut.ibota1) at=0.4u
-meas tran vbias_end find v(xdut.ibota1) at=1.85u
+meas tran vbias_rel find v(xdut.ibota1) at=0.2u
+meas tran vbias_end find v(xdut.ibota1) at=1.65u
 let bias_shift_mv = abs(vbias_rel - vbias_end) * 1000
 echo "bias_shift_mv = $&bias_shift_mv"
 
 * power over the code window, supplies and references
-meas tran va avg v(avdd)  from=0.56u to=1.84u
-meas tran vd avg v(dvdd)  from=0.56u to=1.84u
-meas tran ia avg i(vavdd) from=0.56u to=1.84u
-meas tran id avg i(vdvdd) from=0.56u to=1.84u
-meas tran ip avg i(vrefp) from=0.56u to=1.84u
-meas tran in avg i(vrefn) from=0.56u to=1.84u
-meas tran ic avg i(vvcm)  from=0.56u to=1.84u
+meas tran va avg v(avdd)  from=0.36u to=1.64u
+meas tran vd avg v(dvdd)  from=0.36u to=1.64u
+meas tran ia avg i(vavdd) from=0.36u to=1.64u
+meas tran id avg i(vdvdd) from=0.36u to=1.64u
+meas tran ip avg i(vrefp) from=0.36u to=1.64u
+meas tran in avg i(vrefn) from=0.36u to=1.64u
+meas tran ic avg i(vvcm)  from=0.36u to=1.64u
 let power_mw = -1000 * (va * ia + vd * id + 0.85 * ip + 0.35 * in + 0.6 * ic)
 echo "power_mw = $&power_mw"
 .endc

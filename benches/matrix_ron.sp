@@ -23,19 +23,26 @@ VSENSE RON  TAPS -1m
 XSW    L0 L1 TAPS L3 L4 L5 L6 L7
 + SELL SELL SELH SELL SELL SELL SELL SELL SELL SELL SELL SELL
 + SELL SELL SELL SELL SELL SELL SELL SELL SELL SELL SELL SELL
-+ RON SWREFN0 SWREFP1 SWREFN1 SWREFP2 SWREFN2 AVDD 0 matrix
++ SELH SELH SELL SELH SELH SELH SELH SELH SELH SELH SELH SELH
++ SELH SELH SELH SELH SELH SELH SELH SELH SELH SELH SELH SELH
++ RON SWREFN0 SWREFP1 SWREFN1 SWREFP2 SWREFN2 0 matrix
 
 * ---- Reference nodes as in the quantizer, comparators in reset -------
 RREFP  QVREFP VREFPS 1
 RREFN  QVREFN VREFNS 1
-RSEL2  QSEL2  SELH 1k
-RSEL12 QSEL12 SELH 1k
-RSEL22 QSEL22 SELH 1k
+RSEL2   QSEL2   SELH 1k
+RSEL12  QSEL12  SELH 1k
+RSEL22  QSEL22  SELH 1k
+RSELB2  QSELB2  SELL 1k
+RSELB12 QSELB12 SELL 1k
+RSELB22 QSELB22 SELL 1k
 XLAD   QVREFP QVREFN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 0 ladder
 XMAT   Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
 + SELL SELL QSEL2 SELL SELL SELL SELL SELL SELL SELL SELL SELL
 + QSEL12 SELL SELL SELL SELL SELL SELL SELL SELL SELL QSEL22 SELL
-+ REFP0 REFN0 REFP1 REFN1 REFP2 REFN2 AVDD 0 matrix
++ SELH SELH QSELB2 SELH SELH SELH SELH SELH SELH SELH SELH SELH
++ QSELB12 SELH SELH SELH SELH SELH SELH SELH SELH SELH QSELB22 SELH
++ REFP0 REFN0 REFP1 REFN1 REFP2 REFN2 0 matrix
 XCMP0  VCM VCM REFP0 REFN0 0 D0 AVDD 0 comparator
 XCMP1  VCM VCM REFP1 REFN1 0 D1 AVDD 0 comparator
 XCMP2  VCM VCM REFP2 REFN2 0 D2 AVDD 0 comparator

@@ -1,11 +1,12 @@
 * ----------------------------------------------------------------------
 * modulator_fixture.spice  Supplies, references and clock of the modulator
 * ----------------------------------------------------------------------
-* Needs trel (reset release) from the deck. The input sources are the deck's own.
+* Needs trel (reset release) and supply_start (supply at t = 0, in units of
+* the final value) from the deck. The input sources are the deck's own.
 
-* supplies, 100 ns ramp
-VAVDD   AVDD  0 pwl(0 0 100n {vdd})
-VDVDD   DVDD  0 pwl(0 0 100n {dvdd})
+* supplies, 100 ns ramp from supply_start
+VAVDD   AVDD  0 pwl(0 {supply_start*vdd}  100n {vdd})
+VDVDD   DVDD  0 pwl(0 {supply_start*dvdd} 100n {dvdd})
 VAVSS   AVSS  0 0
 VDVSS   DVSS  0 0
 

@@ -24,17 +24,27 @@ VINNS  INNS   0 {0.6-vin/2}
 RINP   INP    INPS 50
 RINN   INN    INNS 50
 
-* ---- Selects at the reset code, through 1 kohm -----------------------
-VSELH  SELH   0 {vdd}
-RSELH2  SEL2  SELH 1k
-RSELH12 SEL12 SELH 1k
-RSELH22 SEL22 SELH 1k
-RSELL  SELL   0 1k
+* ---- Selects at the reset code, driven as the decoder drives them ----
+* One buffer a line and one for its complement, each on three cells.
+* Through plain resistors the gates follow the comparator kickback.
+VSELH  SELH   0    {vdd}
+XSEL   SELON  SELH AVDD 0 sg13g2_buf_4
+XSELB  SELBON 0    AVDD 0 sg13g2_buf_4
+XTIEL  SELL   AVDD 0      sg13g2_tielo
+XTIEH  SELBH  AVDD 0      sg13g2_tiehi
+
+* estimated wire loads, 10 fF a select pin as in the top level
+CWON   SELON  0 30f
+CWBON  SELBON 0 30f
+CWL    SELL   0 210f
+CWBH   SELBH  0 210f
 
 * ---- Quantizer --------------------------------------------------------
 XQ INP INN CLKC VREFP VREFN
-+ SELL SELL SEL2 SELL SELL SELL SELL SELL SELL SELL SELL SELL
-+ SEL12 SELL SELL SELL SELL SELL SELL SELL SELL SELL SEL22 SELL
++ SELL   SELL  SELON  SELL  SELL  SELL  SELL  SELL  SELL  SELL  SELL  SELL
++ SELON  SELL  SELL   SELL  SELL  SELL  SELL  SELL  SELL  SELL  SELON SELL
++ SELBH  SELBH SELBON SELBH SELBH SELBH SELBH SELBH SELBH SELBH SELBH SELBH
++ SELBON SELBH SELBH  SELBH SELBH SELBH SELBH SELBH SELBH SELBH SELBON SELBH
 + D0 D1 D2 AVDD 0 quantizer
 
 * ---- Decoder inputs as load ------------------------------------------

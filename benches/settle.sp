@@ -42,10 +42,14 @@ XCLK   CLK CLKC CLKB DVDD 0 clock_buffer
 XQ     INP INN CLKC VREFP VREFN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11
 + SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23
++ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11
++ SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18 SELB19 SELB20 SELB21 SELB22 SELB23
 + D0 D1 D2 AVDD 0 quantizer
 XDEC   CLKB RST_N D0 D1 D2
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11
 + SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23
++ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11
++ SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18 SELB19 SELB20 SELB21 SELB22 SELB23
 + DAC0 DAC1 DAC2 DOUT0 DOUT1 DVDD 0 decoder
 
 * ---- Loads: DAC drivers and output pins ------------------------------
@@ -85,6 +89,30 @@ CW_SEL20  SEL20  0 10f
 CW_SEL21  SEL21  0 10f
 CW_SEL22  SEL22  0 10f
 CW_SEL23  SEL23  0 10f
+CW_SELB0  SELB0  0 10f
+CW_SELB1  SELB1  0 10f
+CW_SELB2  SELB2  0 10f
+CW_SELB3  SELB3  0 10f
+CW_SELB4  SELB4  0 10f
+CW_SELB5  SELB5  0 10f
+CW_SELB6  SELB6  0 10f
+CW_SELB7  SELB7  0 10f
+CW_SELB8  SELB8  0 10f
+CW_SELB9  SELB9  0 10f
+CW_SELB10 SELB10 0 10f
+CW_SELB11 SELB11 0 10f
+CW_SELB12 SELB12 0 10f
+CW_SELB13 SELB13 0 10f
+CW_SELB14 SELB14 0 10f
+CW_SELB15 SELB15 0 10f
+CW_SELB16 SELB16 0 10f
+CW_SELB17 SELB17 0 10f
+CW_SELB18 SELB18 0 10f
+CW_SELB19 SELB19 0 10f
+CW_SELB20 SELB20 0 10f
+CW_SELB21 SELB21 0 10f
+CW_SELB22 SELB22 0 10f
+CW_SELB23 SELB23 0 10f
 
 .options reltol=1e-4
 

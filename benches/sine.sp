@@ -4,7 +4,11 @@ CTDSM -3 dBFS sine, SNDR from 1088 output codes
 * ----------------------------------------------------------------------
 .include $ROOT/spice/ctdsm.spice
 .include $ROOT/build/decoder/decoder.spice
-.param trel = 400n
+* From the operating point at full supply, with the decoder in reset; the
+* DC bench covers the supply ramp. RST_N rises in the middle of a CLK low
+* phase, 1.25 ns from either clock edge.
+.param supply_start = 1
+.param trel = 21.25n
 .include $ROOT/benches/modulator_fixture.spice
 
 * 5 cycles in 1088 samples (919.1 kHz) keeps the third harmonic and
@@ -16,11 +20,13 @@ RINP    INPS  VINP 50
 VINN    INNS  0 sin(0.6 {-ain} {fin})
 RINN    INNS  VINN 50
 
-* The trapezoidal rule, as in the DC bench. Both methods can stop with a
-* time step too small on some paths of the simulation (design note 3.9).
-.options method=trap reltol=1e-3 itl4=100 rshunt=1e12 abstol=1e-10
+* The step is capped at 100 ps, a fiftieth of the clock period. Longer
+* steps let a Newton iteration run away through a deciding comparator
+* into NaN, and the run then stops with a time step too small (design
+* note 3.11).
+.options method=trap reltol=1e-3 itl4=100 rshunt=1e12 abstol=1e-10 klu
 .save v(clk) v(rst_n) v(dout1) v(dout0) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
-.tran 0.5n 6.02u
+.tran 0.5n 5.625u 0 100p
 
 .control
 run

@@ -67,6 +67,44 @@ failed, the cause and the fix. Figures name the run that gave them.
    kept the DAC register apart from the selects (7 flip-flops, 346
    transistors).
 
+2.7 Select drivers moved into the decoder
+   The whole modulator had 738 transistors, against about 550 for the
+   CPU time of the whole-modulator runs. Each of the 24 matrix cells had
+   its own two-inverter select driver (96 transistors), and the decoder
+   had 7 flip-flops (346 transistors). The cells now take SEL on their
+   NMOS gates and SELB on their PMOS gates, and each of the four live
+   lines and its complement leave the decoder through one sg13g2_buf_4,
+   fed from the Q and QN of one flop. The flops and buffers are kit cells
+   instantiated in the RTL, because Yosys maps a register onto Q alone.
+   The line of code 0 is the complement of DAC0 and the line of code 3 is
+   DAC2, so two flops for codes 1 and 2 join the three DAC flops. This
+   puts one buffer input on DAC0 and on DAC2. DOUT1 is buffered from DAC1
+   with the same cell, so all three DAC nets carry 2.42 um of gate,
+   where the output encoder put 4.46 um on each; DOUT0 reads the flops'
+   Q outputs. The decoder has 284 transistors, the matrix 96 and the
+   modulator 580. A scratch deck of 64 cycles of the whole modulator at
+   typ, built on the DC bench, took 131.0 s of analysis time against
+   160.1 s before, both run side by side on this machine.
+
+   Threshold settling (``signoff sim signoff/ctdsm.toml settle``) gave
+   1.096, 1.841, 1.611 and 0.765 ns at typ, ss_m20C_1v08, ss_85C_1v08 and
+   ff_m20C_1v32, against 1.124, 2.108, 1.888 and 0.734 ns before, and
+   matrix_tau is unchanged (0.339 ns at ss_m20C_1v08). In a scratch copy
+   of the settle bench at typ the three DAC bits rise 155.6 to 155.7 ps
+   and fall 173.0 to 173.4 ps after CLKB rises, against 169.4 to 172.1 ps
+   and 190.3 to 192.3 ps before.
+
+   The offset bench drove each select through 1 kohm, which now sits on
+   the switch gates. At typ without mismatch it gave 5.89, -2.86 and
+   -12.49 mV, against 2.14, -1.63 and -5.98 mV before, and -0.38, -0.87
+   and -1.76 mV with the gates on ideal sources, so the comparator
+   kickback moves the gate nets. The bench now drives the selects as the
+   decoder does, one sg13g2_buf_4 a line and its complement and one pair
+   of tie cells, with the top level's 10 fF a select pin, and gives 2.31,
+   -1.69 and -6.28 mV (``signoff sim signoff/ctdsm.toml offset --corner
+   typ --samples 0``). The offset rows are sigmas over samples and do not
+   see this shift.
+
 3 Benches
 ---------
 
@@ -240,3 +278,45 @@ failed, the cause and the fix. Figures name the run that gave them.
    not remove the stop, and a stop of this kind can still end a
    whole-modulator run on another machine. The cause stays open for the
    corner work, where the whole modulator runs at every corner.
+
+3.10 Decoder netlist order follows the clone's path
+   The landing CI run of 7440c8c ended SIGNOFF FAIL on a row that the
+   clean-clone run of 9adf044, with the same simulated lines, had met.
+   Yosys's write_spice lists the zero-volt sources that alias the
+   decoder's output ports in an order, and numbers the unused kept wires,
+   after the path of the clone: two clones in different folders gave two
+   orders of the same circuit. Another order of the sources is another
+   pivot sequence in ngspice, so each CI clone ran the whole modulator
+   down its own numerical path, and a run that stops with a time step too
+   small (notes 3.8 and 3.9) can stop in one clone and not in another.
+   ``rtl/synth.tcl`` now sorts the aliases, renumbers them and drops those
+   to wires that no cell uses. Three clones in three folders then gave
+   the same netlist to the byte, so a clean-clone run here reproduces the
+   landing run.
+
+3.11 Time step too small: a Newton iteration runs into NaN
+   The DC bench stopped with a time step too small at ss_m20C_1v08
+   (894 ns, with KLU) and, with the select drivers of note 2.7, at
+   ss_85C_1v08 (449 ns, Sparse). A copy of the sine deck with a 200 MHz
+   sine in place of the pulse clock stops within 60 ns, which made the
+   stop quick to study. After the stop every MOS instance reports NaN,
+   and the last accepted state is sound: a breakpoint placed exactly at
+   that instant, from which ngspice takes a fresh small step, runs past
+   the old stop. The kit's PSP103 has no limiting of its Newton steps and
+   returns NaN at an extreme bias, and a retry of a rejected step starts
+   from the last iterate, not from the last accepted solution, so once an
+   iterate is NaN every smaller step fails as well, down to 6e-22 s. The
+   trouble node that ngspice names (VREFP, VREFN, CLK) is only the first
+   node it tested. Fifteen of seventeen stops of the sine-clock copy fell
+   within 0.25 ns of the rising CLK crossing, and a smooth stand-in for
+   the comparator core, used for this diagnosis alone, removed the stop
+   in five perturbed copies. Gear, xmu 0.49, vntol and chgtol each ran one
+   copy through and stopped another.
+
+   The modulator decks now cap the step at 100 ps (fourth argument of
+   ``.tran``), a fiftieth of the clock period, which keeps each Newton
+   step across a comparator decision small. The sine-clock copy then ran
+   through 100 ns in five of five perturbed copies (input amplitude
+   +-0.1 uV, clock +-1 ps), and with 50 ps in six of six. On a 212 ns
+   copy with the pulse clock the cap cost 26 % more CPU time and left
+   every output bit unchanged.

@@ -121,10 +121,9 @@ of the project's configuration or a change to a bench.
        of 10 mV, whether it is the worst or the mean of the three.
      - Each comparator's signed offset is its own figure, each held to
        6 mV.
-     - Rows offset_sigma (comparator 1), offset_low_sigma and
-       offset_high_sigma: 30 samples gave 6.29 mV (comparator 1),
-       6.85 mV (comparator 0) and 8.96 mV (comparator 2). All three miss
-       and stay on the pending list.
+     - Rows offset_sigma_1, offset_sigma_2 and offset_sigma_3 (lowest,
+       middle and highest threshold): 30 samples gave 6.85 mV, 6.29 mV
+       and 8.96 mV. All three miss and stay on the pending list.
    * - S3
      - A tone at 1.001 MHz puts its third harmonic just outside 3 MHz, so
        SNDR does not count it.

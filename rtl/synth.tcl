@@ -9,10 +9,11 @@ set models  $kit/spice/sg13g2_stdcell.spice
 set out     build/decoder
 
 # ---- Cell set ----------------------------------------------------------
-set flops {sg13g2_dfrbp_1}
-set gates {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_nand3_1 sg13g2_nor3_1
-           sg13g2_xnor2_1 sg13g2_a21oi_1 sg13g2_o21ai_1}
-set ties  {sg13g2_tielo sg13g2_tiehi}
+set flops   {sg13g2_dfrbp_1}
+set gates   {sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_nand3_1 sg13g2_nor3_1
+             sg13g2_xnor2_1 sg13g2_a21oi_1 sg13g2_o21ai_1}
+set ties    {sg13g2_tielo sg13g2_tiehi}
+set buffers {sg13g2_buf_4}
 
 proc read_text {path} {
     set handle [open $path]
@@ -39,13 +40,12 @@ yosys read_liberty -lib $liberty
 yosys read_slang rtl/decoder.sv
 yosys hierarchy -check -top decoder
 yosys proc
-yosys setattr -set keep 1 w:dac_q %ci1 w:level_q %ci1 %u c:* %i
 yosys synth -top decoder -flatten
 
-# The kept DAC and level registers stay apart, so each DAC bit drives the
-# DAC and the output encoder alone. The three comparators share the level
-# register, and the twelve selects that compensation never raises become
-# ties. Data-weighted averaging will need separate selects again.
+# The flops and line buffers are kit cells in the RTL and pass through
+# untouched. The three comparators share the four line pairs, and the
+# twelve select pairs that compensation never raises become ties.
+# Data-weighted averaging will need separate selects again.
 yosys dfflibmap -liberty $liberty {*}[excluded $library $flops]
 yosys abc -liberty $liberty {*}[excluded $library $gates]
 yosys opt_clean
@@ -60,7 +60,7 @@ yosys rename -hide w:*
 yosys opt_clean -purge
 yosys rename clk CLK
 yosys rename rst_n RST_N
-foreach {bus width} {comp 3 sel 24 dac 3 dout 2} {
+foreach {bus width} {comp 3 sel 24 selb 24 dac 3 dout 2} {
     for {set i 0} {$i < $width} {incr i} {
         yosys rename "$bus\[$i\]" [string toupper $bus]$i
     }
@@ -82,7 +82,7 @@ yosys cd
 # The kit's SPICE port order replaces the Liberty one for write_spice.
 set stubs {}
 foreach {line name ports} [regexp -all -inline -line {^\.subckt\s+(\w+)\s+(.*)$} [read_text $models]] {
-    if {$name in [concat $flops $gates $ties]} {
+    if {$name in [concat $flops $gates $ties $buffers]} {
         set ports [string trim $ports]
         append stubs "module $name ([join $ports {, }]);\n"
         append stubs "  inout [join $ports {, }];\nendmodule\n"
@@ -97,10 +97,54 @@ yosys read_verilog -lib $out/cells.v
 yosys setattr -mod -unset top decoder
 yosys write_spice -neg DVSS -pos DVDD $out/decoder.spice
 
+# ---- Canonical order ---------------------------------------------------
+# write_spice lists its zero-volt port aliases in an order, and numbers
+# the unused kept wires, after the clone's path. Another order is another
+# pivot sequence in ngspice, which moves the whole-modulator transient
+# onto another numerical path. The aliases are sorted and renumbered, and
+# those to a wire that no cell uses are dropped.
+set lines [split [read_text $out/decoder.spice] \n]
+set used_nets [dict create]
+foreach line $lines {
+    if {[string match X* $line]} {
+        foreach net [lrange $line 1 end-1] {
+            dict set used_nets $net 1
+        }
+    }
+}
+set aliases {}
+foreach line $lines {
+    if {[regexp {^V\d+ (\S+) (\S+) DC 0$} $line match plus minus]} {
+        if {[string is integer $minus] && ![dict exists $used_nets $minus]} {
+            continue
+        }
+        lappend aliases [list $plus $minus]
+    }
+}
+set aliases [lsort -dictionary -index 0 [lsort -dictionary -index 1 $aliases]]
+set canonical {}
+set index 0
+foreach line $lines {
+    if {[regexp {^V\d+ } $line]} {
+        if {$index == 0} {
+            foreach alias $aliases {
+                lassign $alias plus minus
+                lappend canonical "V$index $plus $minus DC 0"
+                incr index
+            }
+        }
+    } else {
+        lappend canonical $line
+    }
+}
+set handle [open $out/decoder.spice w]
+puts -nonewline $handle [join $canonical \n]
+close $handle
+
 # ---- Checks ------------------------------------------------------------
 set netlist [read_text $out/decoder.spice]
 set expected [list CLK RST_N]
-foreach {bus width} {COMP 3 SEL 24 DAC 3 DOUT 2} {
+foreach {bus width} {COMP 3 SEL 24 SELB 24 DAC 3 DOUT 2} {
     for {set i 0} {$i < $width} {incr i} {
         lappend expected $bus$i
     }

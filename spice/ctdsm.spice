@@ -17,10 +17,12 @@ XDAC2  DAC0 DAC1 DAC2 S2P S2N VREFP VREFN DVDD DVSS AVSS dac rw=0.5e-6 rl=147e-6
 * quantizer, clock and decoder
 XQUANT O2P O2N CLKC VREFP VREFN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23
++ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18 SELB19 SELB20 SELB21 SELB22 SELB23
 + COMP0 COMP1 COMP2 AVDD AVSS quantizer
 XCLK   CLK CLKC CLKB DVDD DVSS clock_buffer
 XDEC   CLKB RST_N COMP0 COMP1 COMP2
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23
++ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18 SELB19 SELB20 SELB21 SELB22 SELB23
 + DAC0 DAC1 DAC2 DOUT0 DOUT1 DVDD DVSS decoder
 
 * estimated wire loads
@@ -64,5 +66,29 @@ CW_SEL20  SEL20  DVSS 10f
 CW_SEL21  SEL21  DVSS 10f
 CW_SEL22  SEL22  DVSS 10f
 CW_SEL23  SEL23  DVSS 10f
+CW_SELB0  SELB0  DVSS 10f
+CW_SELB1  SELB1  DVSS 10f
+CW_SELB2  SELB2  DVSS 10f
+CW_SELB3  SELB3  DVSS 10f
+CW_SELB4  SELB4  DVSS 10f
+CW_SELB5  SELB5  DVSS 10f
+CW_SELB6  SELB6  DVSS 10f
+CW_SELB7  SELB7  DVSS 10f
+CW_SELB8  SELB8  DVSS 10f
+CW_SELB9  SELB9  DVSS 10f
+CW_SELB10 SELB10 DVSS 10f
+CW_SELB11 SELB11 DVSS 10f
+CW_SELB12 SELB12 DVSS 10f
+CW_SELB13 SELB13 DVSS 10f
+CW_SELB14 SELB14 DVSS 10f
+CW_SELB15 SELB15 DVSS 10f
+CW_SELB16 SELB16 DVSS 10f
+CW_SELB17 SELB17 DVSS 10f
+CW_SELB18 SELB18 DVSS 10f
+CW_SELB19 SELB19 DVSS 10f
+CW_SELB20 SELB20 DVSS 10f
+CW_SELB21 SELB21 DVSS 10f
+CW_SELB22 SELB22 DVSS 10f
+CW_SELB23 SELB23 DVSS 10f
 
 .ends ctdsm
