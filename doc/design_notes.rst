@@ -105,6 +105,17 @@ failed, the cause and the fix. Figures name the run that gave them.
    typ --samples 0``). The offset rows are sigmas over samples and do not
    see this shift.
 
+2.8 OTA2 gain at the edge of its output swing
+   The rows ota1_swing_gain and ota2_swing_gain held the least gain over
+   0.3 V a side to 40 dB, below the 45 dB that the headroom budget sets,
+   and now hold it to 45 dB. OTA2 gives 44.90 dB at ss_85C_1v08 (53.08 dB
+   at typ), in the CI run of d8feed2, which is the first recorded attempt.
+   The second attempt widened the second-stage PMOS M5 and M6 from 45 to
+   54 um in a scratch copy and gave 44.54 dB there, so the loss is not in
+   that device alone. The device that limits the gain at that corner has
+   not been found yet, and the row stays on the pending list with its
+   figure.
+
 3 Benches
 ---------
 
@@ -173,6 +184,17 @@ failed, the cause and the fix. Figures name the run that gave them.
    on CLK at 1.604 us, under the trapezoidal rule. The committed comparator
    and its figures above stand, and the three offset rows stay on the
    pending list until the third attempt runs through every corner.
+
+   With the select drivers in the decoder (note 2.7) and the offset bench
+   driving the selects through kit buffers, the 30 samples of the CI run
+   of d8feed2 gave 5.17, 5.83 and 7.11 mV (comparators 1, 2 and 3 by
+   rising threshold), so offset_sigma_1 and offset_sigma_2 are met on the
+   schematic and offset_sigma_3 is not. The comparator itself did not
+   change. The fixed seeds now fall on another list of devices, so these
+   are other draws, and a sigma from 30 samples is itself uncertain by
+   about 13 %. The stop of the split-tail comparator may have had the
+   cause of note 3.11, so that attempt is worth repeating with the step
+   cap.
 
 3.6 Sine bench: no transistor SNDR yet
    First recorded attempt on sndr_transistor. The sine run with gear,
@@ -319,4 +341,23 @@ failed, the cause and the fix. Figures name the run that gave them.
    through 100 ns in five of five perturbed copies (input amplitude
    +-0.1 uV, clock +-1 ps), and with 50 ps in six of six. On a 212 ns
    copy with the pulse clock the cap cost 26 % more CPU time and left
-   every output bit unchanged.
+   every output bit unchanged. With the cap, the DC bench ran through at
+   all four corners in the CI run of d8feed2, and so did eight perturbed
+   copies of its decks (input moved by 0.1 uV, clock 1 ps later, at each
+   corner), each with the same power to 0.1 uW.
+
+3.12 Sine bench after the select drivers moved
+   The sine bench now starts from the operating point at full supply
+   with the decoder in reset and releases RST_N at 21.25 ns, in the middle
+   of a CLK low phase. The DC bench had released it at 400 ns, which is a
+   falling CLK edge and so the decoder's own register edge, and now
+   releases it at 201.25 ns. The record is 32 plus 1088 codes, 5.625 us.
+   The CI run of d8feed2 gave 66.77 dB, against 71.45 dB in the CI run of
+   9adf044, and a copy of its deck with the tone moved by 0.1 uV gave the
+   same 66.77 dB. The circuit (note 2.7), the start of the bench and the
+   step cap (note 3.11) changed together, and their shares of the 4.7 dB
+   have not been separated. In the spectrum of that copy the largest
+   in-band bins are 2 and 3 (-72.5 dBc each) and 15 to 16 (-77 and
+   -73 dBc), and a fitted sine gives the same amplitude from code 32,
+   64 or 128 on (0.692 of full scale), so the record does not start
+   inside the recovery from reset. The row is met with 4.8 dB to spare.

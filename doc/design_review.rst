@@ -55,8 +55,9 @@ estimated wire loads.
        0.84-1.1 ns at the slow corner, which leaves the matrix 1.4 ns.
      - Decoding ahead of the register, selects and DAC bits registered
        directly, DOUT encoded from the registered DAC bits.
-     - threshold_settling, timed from the decoder clock pin: 2.21 ns at ss_m20C_1v08, 2.00 ns at
-       ss_85C_1v08, 1.23 ns at typical and 0.82 ns at ff_m20C_1v32.
+     - threshold_settling, timed from the decoder clock pin, in the CI
+       run of d8feed2: 1.84 ns at ss_m20C_1v08, 1.61 ns at ss_85C_1v08,
+       1.10 ns at typical and 0.76 ns at ff_m20C_1v32.
    * - R5
      - high
      - Ramp-based offset runs of 60 quantizer samples need about 33
@@ -66,9 +67,11 @@ estimated wire loads.
    * - R6
      - medium
      - The DC window could open while the bias was still starting.
-     - Reset released at 0.4 us, after the bias, and checked in the bench.
+     - Reset released at 0.2 us, after the bias has started, in the
+       middle of a CLK low phase, and checked in the bench.
      - Row dc_bias_settled (OTA1 bias node between reset release and the
-       end of the window): at most 0.6 uV at every corner.
+       end of the window): at most 0.32 mV at every corner in the CI run
+       of d8feed2, against 2 mV.
    * - R7
      - medium
      - The plan used rhigh matching for rppd, so DAC1 was oversized, and
@@ -90,7 +93,7 @@ estimated wire loads.
        crossing.
      - OTA2 and the comparator inputs sized for 0.3 V a side.
      - Rows int2_swing and int1_swing from the sine bench at typ in the CI
-       run of 9adf044: 260 mV (INT2) and 172 mV (INT1) a side, both met.
+       run of d8feed2: 259 mV (INT2) and 174 mV (INT1) a side, both met.
        Model worst crossing 4.05 LSB (253 mV a side) from ``make sweep``.
 
 2 Findings of the second review
@@ -113,9 +116,9 @@ of the project's configuration or a change to a bench.
      - Both OTAs hold their gain to 0.3 V a side at 1.08 V. Gain against
        output voltage is measured at every corner.
      - Rows ota1_swing_gain and ota2_swing_gain (least gain over 0.3 V a
-       side, at least 40 dB): least 46.5 dB (OTA1) and 44.9 dB (OTA2), both at
-       ss_85C_1v08.. The curve enters the model when
-       the model is built.
+       side, at least 45 dB): least 46.5 dB (OTA1, met) and 44.9 dB (OTA2,
+       missed and pending), both at ss_85C_1v08. The curve enters the
+       model when the model is built.
    * - S2
      - One offset figure a sample for three comparators passes a true sigma
        of 10 mV, whether it is the worst or the mean of the three.
@@ -143,10 +146,14 @@ of the project's configuration or a change to a bench.
 3 CPU time of the benches
 -------------------------
 
-Every bench was timed on its first run at the typical corner, one ngspice
-thread, with ``time signoff sim signoff/ctdsm.toml BENCH --corner typ`` on
-the 8-core machine while other simulations ran beside it. The table gives
-the user CPU time of that run and the number of runs that CI makes.
+Every bench was timed at the typical corner, one ngspice thread, with
+``time signoff sim signoff/ctdsm.toml BENCH --corner typ`` on the 8-core
+machine while other simulations ran beside it, on the netlists of commit
+d8feed2 (580 transistors in the whole modulator, the step capped at
+100 ps in the modulator decks). The DC and sine times are the user times
+of ngspice alone on the decks of the CI run of d8feed2, with the input
+moved by 0.1 uV. The table gives the CPU time of a run and the number of
+runs that CI makes.
 
 .. list-table::
    :header-rows: 1
@@ -157,47 +164,45 @@ the user CPU time of that run and the number of runs that CI makes.
      - Runs in CI
      - Note
    * - ota1, ota2
-     - 12.6 s, 12.5 s
+     - 8.7 s
      - 4 each, 4 more for the planted fault
      - AC, four loop-gain analyses
    * - ota1_swing, ota2_swing
-     - 3.3 s, 3.4 s
+     - 2.6 s
      - 4 each
      - DC sweep
    * - startup
-     - 5.0 s
+     - 3.4 s
      - 4
      - three cases to 1.01 ms
    * - matrix
-     - 11.9 s
+     - 4.6 s
      - 4
      - DC sweep of one switch
    * - settle
-     - 199 s
+     - 148 s
      - 4
      - 76 ns, quantizer, decoder and clock buffer
    * - offset
-     - about 600 s a sample
+     - 47 s a sample
      - 30
-     - bisection, 12 steps of two cycles for each comparator
+     - bisection, ten steps of one evaluation for each comparator
    * - dc
-     - 1264 s
+     - 900 to 970 s
      - 4
-     - whole modulator, 1.86 us
+     - whole modulator, 1.66 us from a supply ramp
    * - sine
-     - 3813 s
+     - 3294 s
      - 1
-     - whole modulator, 6.02 us, decoder of design note 3.7, trapezoidal
-       rule (design note 3.9); gear took 4705 s on the same netlists
+     - whole modulator, 5.625 us from the operating point
 
-The whole of CI took 4053 s (67.5 minutes) on a clean clone of commit
-578f24d, against an aim of 30 minutes, with the sine bench on the critical
-path. Its transient stopped at 4.87 us of 6.02 us after about 65 minutes of
-one core. The CI run of commit 5dbdf76 ran the whole sine transient and
-took 4168 s. With the decoder of design note 3.7 (346 transistors) one sine
-run at typ took about 70 minutes of one core, far past the plan's 20
-minutes, and the CI run of commit d4de38f took 4064 s. With the sine
-bench on the trapezoidal rule, the CI run of commit 9adf044 took 4016 s
-(66.9 minutes). The
-30 offset samples ran beside it in the same CI run, about 2 minutes of one
-core each, so the 600 s of the first run above came from a loaded machine.
+The whole of CI took 3415 s (56.9 minutes) on a clean clone of commit
+d8feed2, against an aim of 30 minutes, with the sine bench on the
+critical path. Its runs add up to about 9200 s of CPU, so a machine of
+two cores needs about 80 minutes. The earlier decoder of 7 flip-flops
+and per-cell select drivers (738 transistors) took 4016 s in the CI run
+of 9adf044, with a sine record of 6.02 us from a supply ramp. The step
+cap of design note 3.11 adds about a quarter to the steps, a little more
+than note 2.7 saved. The aim needs the sine run near 25 minutes, which at the present
+cost of about 2.9 s of CPU a clock cycle means fewer transistors again or
+a shorter record.

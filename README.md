@@ -12,15 +12,16 @@ place of the active adder ahead of the quantizer.
 
 The loop filter is a cascade of two active-RC integrators with
 switched-resistor feedback DACs and one resonator resistor. The decoder
-registers the code on the falling clock edge and drives both the DACs and
-the matrix.
+registers the code on the falling clock edge in five flip-flops and drives
+the DACs, and through one buffer for each one-hot line and one for its
+complement, the 24 cells of the matrix.
 
 ```
  VINP,VINN -- Rin --+-- INT1 (OTA1, C1) -- R12 --+-- INT2 (OTA2, C2) --+--> 3 comparators --+
                     ^   ^                         ^                     |      ^ REFPk,REFNk |
                     |   +------ Rg (resonator) ---|---------------------+      |             |
                   DAC1 (3 units)                DAC2 (3 units)           matrix 3 x 8 <- ladder
-                    ^                             ^                            ^ SEL[23:0]   |
+                    ^                             ^                            ^ SEL, SELB   |
                     +---------- DAC[2:0] ---------+-------- decoder (CLKB) ----+ <-----------+
                                                               |
  CLK --> clock buffer --> CLKC (comparators), CLKB (decoder)  +--> DOUT[1:0]
@@ -29,48 +30,49 @@ the matrix.
 ## 2 Results
 
 The table below gives every row of the sign-off with its figures from one
-run of `.ci/run` on a clean clone of commit 9adf044, 66.9 minutes on
-8 cores. Every figure comes from the schematic with estimated wire loads.
+run of `.ci/run` on a clean clone of commit d8feed2 (56.9 minutes on
+8 cores). Every figure comes from the schematic with estimated wire loads.
 Nothing is drawn or extracted yet, and no figure comes from the loop model
 yet. The whole modulator runs on transistors at every corner in the DC
-bench and at the typical corner in the sine bench. The sine figure moves
-by about 3 dB with the integration method and the path of the simulation
-(68.63 dB under gear in the CI run of d4de38f, 71.45 dB under the
-trapezoidal rule in the CI run of 9adf044, both on the schematic), and a whole-
-modulator run can still stop with a time step too small on a path that
-this machine did not take (design note 3.9).
+bench and at the typical corner in the sine bench. The rows of the
+project's own configuration follow the locked rows.
 
 | Row | Limit | typ | ss_m20C_1v08 | ss_85C_1v08 | ff_m20C_1v32 | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| sndr | ≥ 62 dB | | | | | model | not measured, pending |
-| sndr_mismatch | ≥ 56 dB | | | | | model | not measured, pending |
+| sndr | ≥ 62 dB | | | | | model | not built, pending |
+| sndr_mismatch | ≥ 56 dB | | | | | model | not built, pending |
 | sndr_stretch | ≥ 68 dB | | | | | model | stretch, the model is not built |
-| sndr_transistor | ≥ 62 dB | 71.45 | | | | sine | met |
-| dc_error | ≤ 1 % FS | 0.5208 | 0.5208 | 0.5208 | 0.5208 | dc | met |
-| model_agreement | ≤ 0.75 % FS | | | | | dc | not measured, pending |
-| offset_sigma | ≤ 6 mV | 6.286 (sigma, 30 samples) |  |  |  | offset | missed, pending |
-| threshold_settling | ≤ 2.5 ns | 1.124 | 2.108 | 1.888 | 0.7337 | settle | met |
-| ota1_ugb | ≥ 400 MHz | 663.9 | 472.8 | 490.2 | 903 | ota1 | met |
-| ota1_pm | ≥ 55 deg | 76.03 | 77.96 | 79.42 | 71.67 | ota1 | met |
-| ota1_cmfb_pm | ≥ 55 deg | 66.05 | 68.1 | 65.21 | 64.58 | ota1 | met |
+| sndr_transistor | ≥ 62 dB | 66.77 | | | | sine | met |
+| dc_error | ≤ 1 % FS | 0.391 | 0.521 | 0.391 | 0.651 | dc | met |
+| model_agreement | ≤ 0.75 % FS | | | | | dc | not built, pending |
+| offset_sigma_1 | ≤ 6 mV | 5.17 (sigma, 30 samples) | | | | offset | met on the schematic |
+| offset_sigma_2 | ≤ 6 mV | 5.83 (sigma, 30 samples) | | | | offset | met on the schematic |
+| offset_sigma_3 | ≤ 6 mV | 7.11 (sigma, 30 samples) | | | | offset | missed, pending |
+| threshold_settling | ≤ 2.5 ns | 1.096 | 1.841 | 1.611 | 0.765 | settle | met on the schematic |
+| ota1_ugb | ≥ 400 MHz | 663.9 | 472.8 | 490.2 | 903.0 | ota1 | met |
+| ota1_pm | ≥ 55 deg | 76.0 | 78.0 | 79.4 | 71.7 | ota1 | met |
+| ota1_cmfb_pm | ≥ 55 deg | 66.1 | 68.1 | 65.2 | 64.6 | ota1 | met |
 | ota2_ugb | ≥ 250 MHz | 414.8 | 302.1 | 309.7 | 558.1 | ota2 | met |
-| ota2_pm | ≥ 55 deg | 77.84 | 78.72 | 80.19 | 75.21 | ota2 | met |
-| ota2_cmfb_pm | ≥ 55 deg | 69.54 | 71.01 | 68.14 | 68.38 | ota2 | met |
-| bias_startup | ≤ 2 us | 0.04221 | 0.04869 | 0.07363 | 0.04338 | startup | met |
-| power | ≤ 6 mW | 3.725 |  |  |  | dc | met |
-| decoder_bench | ≤ 0 | | | | | logic | not measured, pending |
-| decoder_reset | ≤ 0 | | | | | logic | not measured, pending |
-| decoder_setup_slack | ≥ 0 ns | | | | | flow | not measured, pending |
-| decoder_hold_slack | ≥ 0 ns | | | | | flow | not measured, pending |
-| decoder_route_violations | ≤ 0 | | | | | flow | not measured, pending |
-| offset_low_sigma | ≤ 6 mV | 6.85 (sigma, 30 samples) |  |  |  | offset | missed, pending |
-| offset_high_sigma | ≤ 6 mV | 8.956 (sigma, 30 samples) |  |  |  | offset | missed, pending |
-| ota1_swing_gain | ≥ 40 dB | 54.73 | 56.18 | 46.49 | 59.57 | ota1_swing | met |
-| ota2_swing_gain | ≥ 40 dB | 53.08 | 53.53 | 44.9 | 57.69 | ota2_swing | met |
-| matrix_tau | ≤ 0.35 ns | 0.2441 | 0.3393 | 0.2922 | 0.2166 | matrix | met |
-| dc_bias_settled | ≤ 2 mV | 0.0001 | 0.0001 | 0 | 0.0002 | dc | met |
-| int2_swing | ≤ 300 mV | 260.1 | | | | sine | met |
-| int1_swing | ≤ 300 mV | 172.3 | | | | sine | met |
+| ota2_pm | ≥ 55 deg | 77.8 | 78.7 | 80.2 | 75.2 | ota2 | met |
+| ota2_cmfb_pm | ≥ 55 deg | 69.5 | 71.0 | 68.1 | 68.4 | ota2 | met |
+| bias_startup | ≤ 2 us | 0.042 | 0.049 | 0.074 | 0.043 | startup | met |
+| power | ≤ 6 mW | 3.71 | | | | dc | met |
+| decoder_bench | ≤ 0 | | | | | logic | not built, pending |
+| decoder_reset | ≤ 0 | | | | | logic | not built, pending |
+| decoder_setup_slack | ≥ 0 ns | | | | | flow | not built, pending |
+| decoder_hold_slack | ≥ 0 ns | | | | | flow | not built, pending |
+| decoder_route_violations | ≤ 0 | | | | | flow | not built, pending |
+| ota1_swing_gain | ≥ 45 dB | 54.7 | 56.2 | 46.5 | 59.6 | ota1_swing | met |
+| ota2_swing_gain | ≥ 45 dB | 53.1 | 53.5 | 44.9 | 57.7 | ota2_swing | missed at ss_85C_1v08, pending |
+| matrix_tau | ≤ 0.35 ns | 0.244 | 0.339 | 0.292 | 0.217 | matrix | met |
+| dc_bias_settled | ≤ 2 mV | 0.122 | 0.212 | 0.321 | 0.038 | dc | met |
+| int2_swing | ≤ 300 mV | 259.3 | | | | sine | met |
+| int1_swing | ≤ 300 mV | 174.2 | | | | sine | met |
+
+The offset and settling rows of the specification judge the extracted
+quantizer, so they are met here on the schematic alone. CI aims at 30
+minutes and takes 56.9 minutes, with the sine bench on the critical path
+(design review, section 3).
 
 ## 3 Use
 
@@ -109,6 +111,7 @@ The design is kept as follows.
 ## 5 Open items
 
 Every figure not yet met, and every part of the specification not yet
-built, is listed in `signoff/pending` with its reason. The loop model, the
-quantizer layout, the logic bench and flow of the decoder and the datasheet
-are not built yet.
+built, is listed in `signoff/pending` with its reason. Two rows are
+missed on the schematic: offset_sigma_3 (7.11 mV) and ota2_swing_gain at
+ss_85C_1v08 (44.9 dB). The loop model, the quantizer layout, the logic
+bench and flow of the decoder and the datasheet are not built yet.
