@@ -361,3 +361,12 @@ failed, the cause and the fix. Figures name the run that gave them.
    -73 dBc), and a fitted sine gives the same amplitude from code 32,
    64 or 128 on (0.692 of full scale), so the record does not start
    inside the recovery from reset. The row is met with 4.8 dB to spare.
+
+   Scratch copies of the same deck, run after that CI run, gave 71.05 dB
+   without the step cap (that path ran through) and 69.50 dB with a 50 ps
+   cap. The figure is therefore not converged in the time step: at reltol
+   1e-3 under the trapezoidal rule it moves by about 4 dB with the step
+   control, mostly in bins 2 and 3 and at the band edge, so the
+   simulation's own error floor lies near -70 dBc. A tighter reltol on
+   the sine bench must settle this before a design change is judged on
+   this row.

@@ -34,7 +34,10 @@ run of `.ci/run` on a clean clone of commit d8feed2 (56.9 minutes on
 8 cores). Every figure comes from the schematic with estimated wire loads.
 Nothing is drawn or extracted yet, and no figure comes from the loop model
 yet. The whole modulator runs on transistors at every corner in the DC
-bench and at the typical corner in the sine bench. The rows of the
+bench and at the typical corner in the sine bench. The sine figure is
+not converged in the time step: the same deck gave 71.05 dB without the
+100 ps step cap and 69.50 dB with a 50 ps cap (scratch runs, design note
+3.12). The rows of the
 project's own configuration follow the locked rows.
 
 | Row | Limit | typ | ss_m20C_1v08 | ss_85C_1v08 | ff_m20C_1v32 | Bench | Status |
