@@ -125,8 +125,9 @@ of the project's configuration or a change to a bench.
      - Each comparator's signed offset is its own figure, each held to
        6 mV.
      - Rows offset_sigma_1, offset_sigma_2 and offset_sigma_3 (lowest,
-       middle and highest threshold): 30 samples gave 6.85 mV, 6.29 mV
-       and 8.96 mV. All three miss and stay on the pending list.
+       middle and highest threshold): 30 samples in the CI run of
+       d8feed2 gave 5.17, 5.83 and 7.11 mV on the schematic. The first
+       two are met, and offset_sigma_3 stays on the pending list.
    * - S3
      - A tone at 1.001 MHz puts its third harmonic just outside 3 MHz, so
        SNDR does not count it.
