@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup decoder test signoff sweep pending clean
+.PHONY: all setup decoder test signoff sweep perturbed range crossed pending clean
 
 all: decoder
 
@@ -37,9 +37,16 @@ signoff: setup decoder
 pending:
 	@cat signoff/pending
 
-# ---- Loop studies ------------------------------------------------------
+# ---- Studies outside CI -------------------------------------------------
+# Each writes build/studies/NAME.txt; the figures are recorded in the
+# design notes. JOBS sets the simulations run side by side.
+JOBS ?= 4
+
 sweep: setup
 	$(PYTHON) -m ctdsm.sweep
+
+perturbed range crossed: setup decoder
+	$(PYTHON) -m ctdsm.studies $@ -j $(JOBS)
 
 clean:
 	rm -rf build

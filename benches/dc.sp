@@ -18,10 +18,11 @@ RINN    INNS  VINN 50
 * The step is capped at 100 ps, a fiftieth of the clock period. Longer
 * steps let a Newton iteration run away through a deciding comparator
 * into NaN, and the run then stops with a time step too small (design
-* note 3.11).
-.options method=trap reltol=1e-3 itl4=100 rshunt=1e12 abstol=1e-10 klu
+* note 3.11). Gear damps the ringing of the package inductance, which
+* trap keeps, and ran through every perturbed copy (design note 3.13).
+.options method=gear reltol=1e-3 itl4=100 rshunt=1e12 abstol=1e-10 klu
 .save v(clk) v(rst_n) v(dout1) v(dout0) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.ibota1)
-+ v(avdd) v(dvdd) i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vvcm)
++ v(avdds) v(dvdds) v(xdut.avdd) v(xdut.dvdd) i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vvcm)
 .tran 0.5n 1.66u 0 100p
 
 .control
@@ -42,8 +43,8 @@ let bias_shift_mv = abs(vbias_rel - vbias_end) * 1000
 echo "bias_shift_mv = $&bias_shift_mv"
 
 * power over the code window, supplies and references
-meas tran va avg v(avdd)  from=0.36u to=1.64u
-meas tran vd avg v(dvdd)  from=0.36u to=1.64u
+meas tran va avg v(avdds) from=0.36u to=1.64u
+meas tran vd avg v(dvdds) from=0.36u to=1.64u
 meas tran ia avg i(vavdd) from=0.36u to=1.64u
 meas tran id avg i(vdvdd) from=0.36u to=1.64u
 meas tran ip avg i(vrefp) from=0.36u to=1.64u

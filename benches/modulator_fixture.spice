@@ -5,10 +5,18 @@
 * the final value) from the deck. The input sources are the deck's own.
 
 * supplies, 100 ns ramp from supply_start
-VAVDD   AVDD  0 pwl(0 {supply_start*vdd}  100n {vdd})
-VDVDD   DVDD  0 pwl(0 {supply_start*dvdd} 100n {dvdd})
-VAVSS   AVSS  0 0
-VDVSS   DVSS  0 0
+VAVDD   AVDDS 0 pwl(0 {supply_start*vdd}  100n {vdd})
+VDVDD   DVDDS 0 pwl(0 {supply_start*dvdd} 100n {dvdd})
+
+* package, one bond wire and its pad a pin
+LAVDD   AVDDS AVDDW 2n
+RAVDD   AVDDW AVDD  0.15
+LAVSS   0     AVSSW 2n
+RAVSS   AVSSW AVSS  0.15
+LDVDD   DVDDS DVDDW 2n
+RDVDD   DVDDW DVDD  0.15
+LDVSS   0     DVSSW 2n
+RDVSS   DVSSW DVSS  0.15
 
 * bench references through their source impedance
 VREFP   REFPS 0 0.85

@@ -144,6 +144,68 @@ of the project's configuration or a change to a bench.
      - bias_startup, worst of the three cases: 0.074 us at ss_85C_1v08, the worst case of the
        three, against 2 us.
 
+   * - S5
+     - Registering all 24 selects takes 27 flip-flops, and 27 flip-flops
+       with their gates cost about 2.1 s of CPU a clock cycle, so the sine
+       bench alone would pass its time limit and CI's aim.
+     - Only the one-hot lines that the DAC bits do not give are registered
+       besides the DAC bits, five flip-flops in all.
+     - Design note 2.7: 580 transistors in the whole modulator. CPU time
+       of every bench in section 5.
+
+3 Findings on the revision
+--------------------------
+
+The revised decoder, timing, headroom, cost, tone, start-up and offset
+parts were read once more against the specification. The table gives the
+five findings and the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by, result
+   * - T1
+     - Output stages sized for 0.15 V of saturation at ss_m20C_1v08 need
+       about 0.3 V at ss_85C_1v08, because the constant-gm bias raises
+       the overdrive as mobility falls, so the swing stops near 0.8 V.
+     - Headroom sized at ss_85C_1v08, gain at 0.3 V a side held to 45 dB
+       at every corner by a project row.
+     - Rows ota1_swing_gain and ota2_swing_gain at all four corners, see
+       section 4, finding U5 and design note 2.8.
+   * - T2
+     - Timed from the start of a 1 ms ramp, the slowest start reads about
+       1000 us against 2 us.
+     - Each start is timed from the supply reaching 98 % of its final
+       value, or from the release of the forced state. A start that never
+       comes fails the bench.
+     - bias_startup at all four corners (the startup bench, three cases).
+   * - T3
+     - One-hot lines straight from a dfrbp_1 into six switch gates settle
+       in 2.7 to 3.2 ns at the slow corner.
+     - Each line and its complement through one sg13g2_buf_4.
+     - threshold_settling at all four corners, worst 1.84 ns at
+       ss_m20C_1v08 on the schematic (CI run of d8feed2).
+   * - T4
+     - Seven flip-flops and their buffers put the modulator near 580
+       transistors and the sine bench near 21 minutes, not counting the
+       regeneration steps.
+     - Five flip-flops, the sine bench started from its operating point,
+       its time limit set from a timed run.
+     - The CPU-time table of section 5.
+   * - T5
+     - A comparator resolving at the register edge, or a reset released
+       near a CLKB fall, can leave two one-hot lines both off or both on,
+       which moves all three thresholds.
+     - RST_N is released in the middle of a CLK low phase in the dc and
+       sine benches. The settle bench keeps a level 10 uV from a
+       threshold.
+     - The dc and sine benches (release at 201.25 ns and 21.25 ns). The
+       settle bench, see section 4.
+
 3 CPU time of the benches
 -------------------------
 

@@ -14,11 +14,11 @@ XMP2 CLKC A    DVDD DVDD sg13_lv_pmos w=12u  l=0.13u ng=4 as=3.18p ad=2.28p ps=2
 XMN2 CLKC A    DVSS DVSS sg13_lv_nmos w=6u   l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * ---- Decoder clock, inverted ------------------------------------------
-* predriver, fanout of three
-XMP3 B    A    DVDD DVDD sg13_lv_pmos w=6u   l=0.13u      as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMN3 B    A    DVSS DVSS sg13_lv_nmos w=3.5u l=0.13u      as=1.19p ad=1.19p ps=7.68u  pd=7.68u
-* 27 flip-flop clock pins and wire, about 100 fF
-XMP4 CLKB B    DVDD DVDD sg13_lv_pmos w=18u  l=0.13u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u
-XMN4 CLKB B    DVSS DVSS sg13_lv_nmos w=10u  l=0.13u ng=4 as=2.65p ad=1.9p  ps=17.12u pd=11.52u
+* predriver, fanout of about four
+XMP3 B    A    DVDD DVDD sg13_lv_pmos w=3u   l=0.13u      as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+XMN3 B    A    DVSS DVSS sg13_lv_nmos w=1.75u l=0.13u     as=0.6p  ad=0.6p  ps=4.18u  pd=4.18u
+* five flip-flop clock pins and 30 fF of wire, about 45 fF
+XMP4 CLKB B    DVDD DVDD sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMN4 CLKB B    DVSS DVSS sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.86p ps=10.36u pd=5.26u
 
 .ends clock_buffer

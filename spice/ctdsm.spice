@@ -25,6 +25,17 @@ XDEC   CLKB RST_N COMP0 COMP1 COMP2
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18 SELB19 SELB20 SELB21 SELB22 SELB23
 + DAC0 DAC1 DAC2 DOUT0 DOUT1 DVDD DVSS decoder
 
+* supply decoupling
+* Half of each decoupling sits behind about 11 ohm, near the 10 ohm
+* characteristic impedance of the bond wires against 40 pF, so the
+* package resonance near 400 MHz, the second clock harmonic, is damped.
+XCAV1  AVDD  AVSS cap_cmim w=115e-6 l=115e-6              $ 20 pF, comparator and OTA current pulses
+XCAV2  AVDDD AVSS cap_cmim w=115e-6 l=115e-6              $ 20 pF, damped half
+XRAV   AVDD  AVDDD AVSS rppd w=80e-6 l=1.2e-6             $ 11 ohm
+XCDV1  DVDD  DVSS cap_cmim w=115e-6 l=115e-6              $ 20 pF, about 2 pC a clock cycle for decoder and DAC drivers
+XCDV2  DVDDD DVSS cap_cmim w=115e-6 l=115e-6              $ 20 pF, damped half
+XRDV   DVDD  DVDDD DVSS rppd w=80e-6 l=1.2e-6             $ 11 ohm
+
 * estimated wire loads
 CW_S1P   S1P   AVSS 15f
 CW_S1N   S1N   AVSS 15f

@@ -1,0 +1,161 @@
+# ----------------------------------------------------------------------
+# studies.py           Perturbed and crossed-corner runs outside CI
+# ----------------------------------------------------------------------
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+CONFIG  = "signoff/ctdsm.toml"
+CROSSED = "signoff/studies/crossed.toml"
+OUT     = "build/studies"
+
+# ---- Perturbations of the modulator decks ------------------------------
+# Each case edits the deck or the fixture text and runs the listed benches
+# at the listed corners. The supply cases stay inside 1.08 to 1.32 V.
+PERTURBED = {
+    "duty45":      {"runs": [("sine", "typ"), ("dc", "typ")],
+                    "fixture": [("2.45n 5n)", "2.2n 5n)")]},
+    "supply_low":  {"runs": [("sine", "typ")],
+                    "fixture": [("{supply_start*vdd}", "{supply_start*(vdd-0.04)}"),
+                                ("{supply_start*dvdd}", "{supply_start*(dvdd-0.04)}"),
+                                ("100n {vdd})", "100n {vdd-0.04})"),
+                                ("100n {dvdd})", "100n {dvdd-0.04})")]},
+    "supply_high": {"runs": [("dc", "ss_m20C_1v08")],
+                    "fixture": [("{supply_start*vdd}", "{supply_start*(vdd+0.04)}"),
+                                ("{supply_start*dvdd}", "{supply_start*(dvdd+0.04)}"),
+                                ("100n {vdd})", "100n {vdd+0.04})"),
+                                ("100n {dvdd})", "100n {dvdd+0.04})")]},
+    "phase60":     {"runs": [("sine", "typ")],
+                    "deck": [("{ain}  {fin})", "{ain}  {fin} 0 0 60)"),
+                             ("{-ain} {fin})", "{-ain} {fin} 0 0 60)")]},
+    "step80":      {"runs": [("sine", "typ"), ("dc", "ss_85C_1v08")],
+                    "deck": [(" 0 100p\n", " 0 80p\n")]},
+    "late_clock":  {"runs": [("dc", "ff_m20C_1v32")],
+                    "fixture": [("pulse(0 {dvdd} 2.5n ", "pulse(0 {dvdd} 2.501n ")],
+                    "deck": [("INPS  0 0.725\n", "INPS  0 0.7250001\n")]},
+}
+
+# ---- Input range: integrator peaks on shorter sine records ----------------
+# 32 + 768 codes, tones on bins of 768 (bin 10 is 2.60 MHz, the highest
+# whose Hann lobe stays in band), at the corner with the least OTA gain at
+# the edge of its swing.
+RANGE_CORNER = "ss_85C_1v08"
+RANGE = {f"range_{name}": {"runs": [("sine", RANGE_CORNER)],
+                           "deck": [(".param ain = 0.176777", f".param ain = {0.25 * 10 ** (dbfs / 20):.6f}"),
+                                    ("'5 / 1088 * 200e6'", f"'{signal_bin} / 768 * 200e6'"),
+                                    (" 5.625u 0 100p", " 4.04u 0 100p")],
+                           "post": [('post = "python3 -m ctdsm.post sine"',
+                                     f'post = "python3 -m ctdsm.post sine --count 768 --bin {signal_bin}"')]}
+         for name, dbfs, signal_bin in (("m1dB_bin3", -1, 3), ("m2dB_bin10", -2, 10),
+                                        ("m4dB_bin10", -4, 10), ("m6dB_bin10", -6, 10))}
+
+# ---- Crossed corners: the shortest bench of each block -----------------
+CROSSED_CORNERS = ["ss_m20C_1v32", "ff_85C_1v08", "ss_bcs_85C_1v08", "ff_wcs_m20C_1v32"]
+CROSSED_BENCHES = ["ota1", "ota2", "ota1_swing", "ota2_swing", "startup", "matrix", "settle"]
+CROSSED_MODULATOR = [("sine", "ss_bcs_85C_1v08")]
+
+
+class StudyError(Exception):
+    pass
+
+
+def edit(text, changes, where):
+    for old, new in changes:
+        if text.count(old) != 1:
+            raise StudyError(f"{where}: '{old.strip()}' found {text.count(old)} times, expected once")
+        text = text.replace(old, new)
+    return text
+
+
+def read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
+def write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def write_case(name, case):
+    """Deck, fixture and configuration copies of one perturbed case."""
+    folder = os.path.join(OUT, "decks", name)
+    fixture = edit(read("benches/modulator_fixture.spice"), case.get("fixture", []), f"{name} fixture")
+    write(os.path.join(folder, "modulator_fixture.spice"), fixture)
+    config = read(CONFIG)
+    for bench in sorted({bench for bench, _ in case["runs"]}):
+        deck = read(f"benches/{bench}.sp")
+        deck = edit(deck, [("$ROOT/benches/modulator_fixture.spice",
+                            f"$ROOT/{folder}/modulator_fixture.spice")], f"{name} {bench}")
+        changes = [change for change in case.get("deck", []) if change[0] in deck]
+        deck = edit(deck, changes, f"{name} {bench}")
+        write(os.path.join(folder, f"{bench}.sp"), deck)
+        config = edit(config, [(f'deck = "benches/{bench}.sp"', f'deck = "{folder}/{bench}.sp"')],
+                      f"{name} config")
+    config = edit(config, case.get("post", []), f"{name} config")
+    path = os.path.join(folder, "ctdsm.toml")
+    write(path, config)
+    return path
+
+
+def simulate(job):
+    label, config, bench, corner = job
+    out = os.path.join(OUT, "runs", label)
+    command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", out]
+    result = subprocess.run(command, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    write(os.path.join(OUT, "logs", f"{label}.log"), log)
+    figures = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", log, re.MULTILINE)
+    if figures:
+        missed = re.findall(r"^row (\S+), missed", log, re.MULTILINE)
+        detail = figures.group(1) + "".join(f"; {row} missed" for row in missed)
+        return label, "ran through", detail
+    stops = re.findall(r"(timestep too small[^\n]*)", log, re.IGNORECASE)
+    reason = stops[0] if stops else f"exit {result.returncode}, no figures"
+    return label, "FAILED", reason
+
+
+def run_jobs(jobs, workers):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(simulate, jobs))
+    lines = [f"{label:34s} {status:12s} {detail}" for label, status, detail in results]
+    return results, lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ctdsm.studies")
+    parser.add_argument("study", choices=["perturbed", "range", "crossed"])
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.study in ("perturbed", "range"):
+            jobs = []
+            cases = PERTURBED if args.study == "perturbed" else RANGE
+            for name, case in cases.items():
+                config = write_case(name, case)
+                jobs += [(f"{name}-{bench}-{corner}", config, bench, corner)
+                         for bench, corner in case["runs"]]
+        else:
+            jobs = [(f"{bench}-{corner}", CROSSED, bench, corner)
+                    for corner in CROSSED_CORNERS for bench in CROSSED_BENCHES]
+            jobs += [(f"{bench}-{corner}", CROSSED, bench, corner)
+                     for bench, corner in CROSSED_MODULATOR]
+    except (OSError, StudyError) as error:
+        print(f"studies: {error}", file=sys.stderr)
+        return 2
+
+    results, lines = run_jobs(jobs, args.jobs)
+    write(os.path.join(OUT, f"{args.study}.txt"), "\n".join(lines) + "\n")
+    print("\n".join(lines))
+    failed = sum(status != "ran through" for _, status, _ in results)
+    print(f"{len(results) - failed} ran through, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
