@@ -22,21 +22,21 @@ XMNR   RT    NB    AVSS  AVSS  sg13_lv_nmos w=4u     l=0.5u  ng=2  as=1.36p   ad
 XMT    TAIL  NB    AVSS  AVSS  sg13_lv_nmos w=36u    l=0.5u  ng=18 as=6.8p    ad=6.12p   ps=46.8u   pd=42.12u  ; 9 x MNB, 165 uA
 XM1    X1    INP   TAIL  AVSS  sg13_lv_nmos w=24u    l=0.5u  ng=8  as=5.1p    ad=4.08p   ps=33.4u   pd=26.72u  ; gm/Id 15 for 1.2 mS, L 0.5 um for low VT at 0.6 V
 XM2    X2    INN   TAIL  AVSS  sg13_lv_nmos w=24u    l=0.5u  ng=8  as=5.1p    ad=4.08p   ps=33.4u   pd=26.72u  ; matches M1
-XM3A   X1    PR    AVDD  AVDD  sg13_lv_pmos w=42u    l=1u    ng=21 as=7.48p   ad=7.48p   ps=51.48u  pd=51.48u  ; fixed 3/5 of the load, long for low flicker noise
-XM4A   X2    PR    AVDD  AVDD  sg13_lv_pmos w=42u    l=1u    ng=21 as=7.48p   ad=7.48p   ps=51.48u  pd=51.48u  ; matches M3A
+XM3A   X1    PR    AVDD  AVDD  sg13_lv_pmos w=44.1u  l=1u    ng=21 as=7.854p  ad=7.854p  ps=53.68u  pd=53.68u  ; fixed 3/5 of the load, long for low flicker noise
+XM4A   X2    PR    AVDD  AVDD  sg13_lv_pmos w=44.1u  l=1u    ng=21 as=7.854p  ad=7.854p  ps=53.68u  pd=53.68u  ; matches M3A
 XM3B   X1    CMC   AVDD  AVDD  sg13_lv_pmos w=7.5u   l=0.25u ng=3  as=1.7p    ad=1.7p    ps=11.36u  pd=11.36u  ; CMFB share, 28 uA, short so the CMC pole stays high
 XM4B   X2    CMC   AVDD  AVDD  sg13_lv_pmos w=7.5u   l=0.25u ng=3  as=1.7p    ad=1.7p    ps=11.36u  pd=11.36u  ; matches M3B
-XM3X   X1    X2    AVDD  AVDD  sg13_lv_pmos w=0.62u  l=0.18u       as=0.2108p ad=0.2108p ps=1.92u   pd=1.92u   ; cancels 2/3 of the conductance at X1, L as M5 to track it
-XM4X   X2    X1    AVDD  AVDD  sg13_lv_pmos w=0.62u  l=0.18u       as=0.2108p ad=0.2108p ps=1.92u   pd=1.92u   ; matches M3X
+XM3X   X1    X2    AVDD  AVDD  sg13_lv_pmos w=0.77u  l=0.18u       as=0.2618p ad=0.2618p ps=2.22u   pd=2.22u   ; cancels 2/3 of the conductance at X1, L as M5 to track it
+XM4X   X2    X1    AVDD  AVDD  sg13_lv_pmos w=0.77u  l=0.18u       as=0.2618p ad=0.2618p ps=2.22u   pd=2.22u   ; matches M3X
 
 * ---- Second stage and compensation -----------------------------------
-XM5    OUTP  X1    AVDD  AVDD  sg13_lv_pmos w=45u    l=0.18u ng=18 as=8.5p    ad=7.65p   ps=56.8u   pd=51.12u  ; 370 uA at gm/Id 9, short for the output pole
-XM6    OUTN  X2    AVDD  AVDD  sg13_lv_pmos w=45u    l=0.18u ng=18 as=8.5p    ad=7.65p   ps=56.8u   pd=51.12u  ; matches M5
+XM5    OUTP  X1    AVDD  AVDD  sg13_lv_pmos w=70u    l=0.18u ng=28 as=12.75p  ad=11.9p   ps=85.2u   pd=79.52u  ; 370 uA at gm/Id 11, wide for headroom at 0.9 V out, short for the output pole
+XM6    OUTN  X2    AVDD  AVDD  sg13_lv_pmos w=70u    l=0.18u ng=28 as=12.75p  ad=11.9p   ps=85.2u   pd=79.52u  ; matches M5
 XM7    OUTP  NO    AVSS  AVSS  sg13_lv_nmos w=34u    l=0.5u  ng=17 as=6.12p   ad=6.12p   ps=42.12u  pd=42.12u  ; 17 x MNO
 XM8    OUTN  NO    AVSS  AVSS  sg13_lv_nmos w=34u    l=0.5u  ng=17 as=6.12p   ad=6.12p   ps=42.12u  pd=42.12u  ; matches M7
 XRZP   X1    ZP    AVSS  rppd w=2e-6 l=4e-6                                                                       ; 550 ohm, about 2/gm of M5, zero above the crossing
 XRZN   X2    ZN    AVSS  rppd w=2e-6 l=4e-6                                                                       ; matches RZP
-XCCP   OUTP  ZP    cap_cmim w=14e-6 l=14e-6                                                                       ; 0.29 pF sets the 410 MHz loop crossing
+XCCP   OUTP  ZP    cap_cmim w=14e-6 l=14e-6                                                                       ; 0.29 pF sets the 400 MHz loop crossing
 XCCN   OUTN  ZN    cap_cmim w=14e-6 l=14e-6                                                                       ; matches CCP
 
 .ends ota2_amp
