@@ -4,7 +4,7 @@
 .subckt bias IBOTA1 IBOTA2 AVDD AVSS
 
 * ---- Beta multiplier ---------------------------------------------------
-* NMOS near weak inversion for headroom at 1.08 V and -20 C
+* moderate inversion at about 4 uA a square, low VN for headroom at 1.08 V and -20 C
 XMN1 VN   VN   AVSS AVSS sg13_lv_nmos w=10u l=2u       as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 * four times MN1, one device so that the ratio has one mismatch draw
 XMN2 VP   VN   RS   AVSS sg13_lv_nmos w=40u l=2u ng=4  as=10.6p ad=7.6p  ps=62.12u pd=41.52u
@@ -26,10 +26,5 @@ XMS1 ST   AVSS AVDD AVDD sg13_lv_pmos w=0.5u l=10u     as=0.17p ad=0.17p ps=1.68
 XMS2 ST   VN   AVSS AVSS sg13_lv_nmos w=2u l=1u        as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 * draws current from VP into VN while ST is high
 XMS3 VP   ST   VN   AVSS sg13_lv_nmos w=1u l=1u        as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-
-* A fast supply ramp couples VN up through this capacitor and starts the
-* core by itself. Slow ramps and a core stalled at zero current rely on
-* the start-up branch.
-XCK  AVDD VN   cap_cmim w=18.2e-6 l=18.2e-6
 
 .ends bias
