@@ -50,27 +50,22 @@ ITN     0    O1N  0 ac 0
 * ---- Second integrator ------------------------------------------------
 XOTA2   S2P S2N O2P O2N VCM IBOTA2 AVDD2 AVSS ota2
 
-* ---- Quantizer inputs at the thresholds of code 2 ---------------------
-* The comparators are held in reset (CLK low), their state for half of
-* every period. With CLK high the DC solution lands on the latch's
-* metastable point.
-VCLK    CLKS  0 0
+* ---- Quantizer at code 2, comparators evaluating -----------------------
+* CLK is held high, the phase in which the comparator inputs load the
+* OTA2 outputs most (about 170 fF a side for the three, against 37 fF
+* in reset, at typ).
+* The operating point leaves each latch balanced, not decided, but both
+* drains of every input pair still sit within a few tens of mV of ground
+* as after a decision, so each input carries its whole gate capacitance.
+* drains.dat lets the post step check that state.
+VCLK    CLKS  0 {vdd}
 RCLK    CLKS  CLKC 50
-VR0P    R0PS  0 0.56875
-RR0P    R0PS  REFP0 400
-VR0N    R0NS  0 0.63125
-RR0N    R0NS  REFN0 400
-VR1P    R1PS  0 0.61563
-RR1P    R1PS  REFP1 400
-VR1N    R1NS  0 0.58438
-RR1N    R1NS  REFN1 400
-VR2P    R2PS  0 0.67813
-RR2P    R2PS  REFP2 400
-VR2N    R2NS  0 0.52188
-RR2N    R2NS  REFN2 400
-XCMP0   O2P O2N REFP0 REFN0 CLKC D0 AVDDQ AVSS comparator
-XCMP1   O2P O2N REFP1 REFN1 CLKC D1 AVDDQ AVSS comparator
-XCMP2   O2P O2N REFP2 REFN2 CLKC D2 AVDDQ AVSS comparator
+XQUANT  O2P O2N CLKC VREFP VREFN
++ DVSS DVSS DVDD DVSS DVSS DVSS DVSS DVSS DVSS DVSS DVSS DVSS
++ DVDD DVSS DVSS DVSS DVSS DVSS DVSS DVSS DVSS DVSS DVDD DVSS
++ DVDD DVDD DVSS DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD
++ DVSS DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVSS DVDD
++ D0 D1 D2 AVDDQ AVSS quantizer
 
 * ---- Estimated wire loads ---------------------------------------------
 CWS1P   S1P AVSS 15f
@@ -84,6 +79,20 @@ CWO2N   O2N AVSS 25f
 
 .control
 op
+let comparator = vector(3)
+let left = vector(3)
+let right = vector(3)
+let left[0] = v(xquant.xcomp0.dl)
+let right[0] = v(xquant.xcomp0.dr)
+let left[1] = v(xquant.xcomp1.dl)
+let right[1] = v(xquant.xcomp1.dr)
+let left[2] = v(xquant.xcomp2.dl)
+let right[2] = v(xquant.xcomp2.dr)
+setscale comparator
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata drains.dat left right
 let power_mw = -1000 * v(avdd1) * i(vavdd1)
 let cm_error_mv = 1000 * ((v(o1p) + v(o1n))/2 - v(vcm))
 echo "power_mw = $&power_mw"

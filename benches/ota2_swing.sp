@@ -30,7 +30,7 @@ XRFN    OUTN  SP   AVSS rppd w=1e-6 l=76e-6
 XOTA    SP SN OUTP OUTN VCM IBIAS AVDD AVSS ota2
 
 .control
-dc ix -1.2m 1.2m 4u
+dc ix -1.6m 1.6m 4u
 let vod = v(outp) - v(outn)
 let vid = v(sp) - v(sn)
 set wr_singlescale

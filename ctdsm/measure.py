@@ -82,6 +82,21 @@ def loop_margins(freq, gain):
     return ugb, 180.0 + lag
 
 
+# ---- Comparator state --------------------------------------------------
+
+def check_evaluating(left, right, vdd):
+    """Both drains of every comparator input pair within a tenth of the supply of ground."""
+    left = np.asarray(left, dtype=float)
+    right = np.asarray(right, dtype=float)
+    if vdd <= 0:
+        raise MeasureError("the supply is unknown")
+    if len(left) == 0 or len(left) != len(right):
+        raise MeasureError("no drain voltages")
+    high = np.nonzero(np.maximum(left, right) > vdd / 10)[0]
+    if len(high):
+        raise MeasureError(f"input pairs of comparators {[int(k) for k in high]} are not evaluating")
+
+
 # ---- Gain against output swing -----------------------------------------
 
 def gain_curve(vod, vid):
@@ -105,6 +120,37 @@ def gain_within(vod, vid, swing):
                            f"not +-{swing} V")
     inside = np.abs(middle) <= swing
     return float(np.min(gain[inside])), float(np.interp(0.0, middle, gain))
+
+
+def gain_at(vod, vid, swing):
+    """Lesser of the gains at vod = +swing and vod = -swing."""
+    middle, gain = gain_curve(vod, vid)
+    if middle[0] > -swing or middle[-1] < swing:
+        raise MeasureError(f"sweep covers {middle[0]:.3f} to {middle[-1]:.3f} V, "
+                           f"not +-{swing} V")
+    least = min(np.interp(swing, middle, gain), np.interp(-swing, middle, gain))
+    if least <= 0:
+        raise MeasureError(f"no gain at +-{swing} V")
+    return float(least)
+
+
+def monotonic_reach(vod, vid, limit):
+    """Largest |vod|, up to limit, inside which vod keeps rising with vid.
+
+    The slope at the sweep point nearest vod = 0 sets the sign. The first
+    sweep interval of the other sign on either side ends the reach.
+    """
+    vod = np.asarray(vod, dtype=float)
+    vid = np.asarray(vid, dtype=float)
+    middle, _ = gain_curve(vod, vid)
+    if middle[0] > -limit or middle[-1] < limit:
+        raise MeasureError(f"sweep covers {middle[0]:.3f} to {middle[-1]:.3f} V, "
+                           f"not +-{limit} V")
+    slope = np.diff(vod) / np.diff(vid)
+    centre = 0.5 * (vod[1:] + vod[:-1])
+    reference = np.sign(slope[np.argmin(np.abs(centre))])
+    reversed_at = np.abs(centre[np.sign(slope) != reference])
+    return float(min(limit, reversed_at.min())) if len(reversed_at) else float(limit)
 
 
 # ---- Settling ---------------------------------------------------------

@@ -15,6 +15,8 @@ BAND_HZ    = 3e6
 FULL_SCALE = 1.0         # V peak-to-peak differential
 VCM        = 0.6
 
+SWING_POINTS_MV = (50, 100, 150, 200, 250, 300, 350, 400, 450)     # per output
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -42,11 +44,27 @@ def loopgain(args):
         show(f"{prefix}pm_deg", margin)
 
 
+def evaluation_loopgain(args):
+    data = table("drains.dat", ["comparator", "left", "right"], args.comparators)
+    measure.check_evaluating(data["left"], data["right"], args.vdd)
+    loopgain(args)
+
+
 def swing(args):
     data = table("swing.dat", ["vod", "vid"], 20)
     least, middle = measure.gain_within(data["vod"], data["vid"], args.swing)
     show("gain_db", 20 * np.log10(middle))
     show("swing_gain_db", 20 * np.log10(least))
+    swing_points(data["vod"], data["vid"])
+
+
+def swing_points(vod, vid):
+    """Gain at fixed output levels per side, and the reach of a monotonic transfer."""
+    for side_mv in SWING_POINTS_MV:
+        gain = measure.gain_at(vod, vid, 2 * side_mv / 1000)
+        show(f"gain_at_{side_mv}mv_db", 20 * np.log10(gain))
+    reach = measure.monotonic_reach(vod, vid, 2 * SWING_POINTS_MV[-1] / 1000)
+    show("monotonic_mv", reach / 2 * 1000)
 
 
 def startup(args):
@@ -147,6 +165,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ctdsm.post")
     sub = parser.add_subparsers(dest="bench", required=True)
     sub.add_parser("loopgain").set_defaults(run=loopgain)
+    p = sub.add_parser("evaluation_loopgain")
+    p.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0") or 0))
+    p.add_argument("--comparators", type=int, default=3)
+    p.set_defaults(run=evaluation_loopgain)
     p = sub.add_parser("swing")
     p.add_argument("--swing", type=float, default=0.6, help="V differential")
     p.set_defaults(run=swing)

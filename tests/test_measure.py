@@ -71,6 +71,29 @@ def test_falling_frequencies_fail():
         measure.loop_margins(freq, two_pole(freq))
 
 
+
+# ---- Comparator state --------------------------------------------------
+
+@pytest.mark.parametrize("left, right", [([0.027, 0.0, 0.11], [0.03, 0.01, 0.0]),
+                                         ([0.03, 0.01, 0.0], [0.027, 0.0, 0.11])])
+def test_evaluating_pairs_pass(left, right):
+    measure.check_evaluating(left, right, 1.2)
+
+
+@pytest.mark.parametrize("left, right", [([0.03, 1.2, 0.0], [0.03, 1.2, 0.0]),
+                                         ([0.03, 0.0, 0.13], [0.03, 0.0, 0.01]),
+                                         ([0.03, 0.0, 0.01], [0.03, 0.0, 0.13])])
+def test_pair_in_reset_fails(left, right):
+    with pytest.raises(MeasureError):
+        measure.check_evaluating(left, right, 1.2)
+
+
+def test_pairs_without_supply_or_drains_fail():
+    with pytest.raises(MeasureError):
+        measure.check_evaluating([0.0], [0.0], 0.0)
+    with pytest.raises(MeasureError):
+        measure.check_evaluating([], [], 1.2)
+
 # ---- Gain against swing -----------------------------------------------
 
 def test_gain_within_swing():
@@ -85,6 +108,56 @@ def test_short_sweep_fails():
     vid = np.linspace(-2e-4, 2e-4, 41)
     with pytest.raises(MeasureError):
         measure.gain_within(1000 * vid, vid, 0.6)
+
+
+
+def shaped_sweep(gain, low=-1.0, high=1.0, step=1e-3):
+    """Sweep whose slope between points is exactly gain(midpoint)."""
+    vod = np.arange(low, high + step / 2, step)
+    middle = 0.5 * (vod[1:] + vod[:-1])
+    vid = np.concatenate([[0.0], np.cumsum(np.diff(vod) / gain(middle))])
+    return vod, vid - np.interp(0.0, vod, vid)
+
+
+def lopsided(v, soft_side=1):
+    k = np.where(np.sign(v) == soft_side, 1.0, 0.5)
+    return 1000 * (1 - k * v ** 2)
+
+
+@pytest.mark.parametrize("soft_side", [1, -1])
+def test_gain_at_takes_lesser_side(soft_side):
+    vod, vid = shaped_sweep(lambda v: lopsided(v, soft_side))
+    assert measure.gain_at(vod, vid, 0.8) == pytest.approx(360, rel=1e-3)
+    assert measure.gain_at(vod, vid, 0.4) == pytest.approx(840, rel=1e-3)
+
+
+def test_gain_at_beyond_sweep_fails():
+    vod, vid = shaped_sweep(lopsided, low=-0.85, high=0.85)
+    with pytest.raises(MeasureError):
+        measure.gain_at(vod, vid, 0.9)
+
+
+@pytest.mark.parametrize("fold", [0.7, -0.6])
+def test_monotonic_reach_stops_at_fold(fold):
+    gain = lambda v: np.where(v * np.sign(fold) > abs(fold), -200.0, 1000.0)
+    vod, vid = shaped_sweep(gain)
+    assert measure.monotonic_reach(vod, vid, 0.9) == pytest.approx(abs(fold), abs=2e-3)
+
+
+def test_monotonic_reach_without_fold_is_limit():
+    vod, vid = shaped_sweep(lopsided)
+    assert measure.monotonic_reach(vod, vid, 0.9) == 0.9
+
+
+def test_monotonic_reach_of_inverting_sweep():
+    vod, vid = shaped_sweep(lambda v: np.where(v > 0.5, 300.0, -1000.0))
+    assert measure.monotonic_reach(vod, vid, 0.9) == pytest.approx(0.5, abs=2e-3)
+
+
+def test_monotonic_reach_beyond_sweep_fails():
+    vod, vid = shaped_sweep(lopsided, low=-0.5, high=0.5)
+    with pytest.raises(MeasureError):
+        measure.monotonic_reach(vod, vid, 0.9)
 
 
 # ---- Settling ----------------------------------------------------------

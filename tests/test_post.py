@@ -56,6 +56,66 @@ def test_loopgain_with_swapped_vector_fails(folder):
     assert post.main(["loopgain"]) == 1
 
 
+
+
+def drains_file(folder, left, right):
+    write(folder, "drains.dat", ["comparator", "left", "right"], [np.arange(len(left)), left, right])
+
+
+def test_evaluation_loopgain(folder, capsys):
+    loop_file(folder, "dm_loop.dat", "tdm")
+    loop_file(folder, "cm_loop.dat", "tcm", pole2=1e9)
+    drains_file(folder, [0.027, 0.028, 0.03], [0.03, 0.029, 0.027])
+    assert post.main(["evaluation_loopgain", "--vdd", "1.2"]) == 0
+    got = figures(capsys)
+    assert got["ugb_mhz"] == pytest.approx(78.6, rel=3e-3)
+    assert got["pm_deg"] == pytest.approx(51.8, abs=0.3)
+
+
+@pytest.mark.parametrize("left, right", [([0.03, 1.2, 0.03], [0.03, 1.2, 0.03]), ([0.03, 0.03], [0.03, 0.03])])
+def test_evaluation_loopgain_in_reset_or_short_fails(folder, left, right):
+    loop_file(folder, "dm_loop.dat", "tdm")
+    loop_file(folder, "cm_loop.dat", "tcm", pole2=1e9)
+    drains_file(folder, left, right)
+    assert post.main(["evaluation_loopgain", "--vdd", "1.2"]) == 1
+
+
+def test_evaluation_loopgain_without_drains_file_fails(folder):
+    loop_file(folder, "dm_loop.dat", "tdm")
+    loop_file(folder, "cm_loop.dat", "tcm", pole2=1e9)
+    assert post.main(["evaluation_loopgain", "--vdd", "1.2"]) == 1
+
+# ---- Gain against swing ------------------------------------------------
+
+def swing_file(folder, gain, low=-1.0, high=1.0, columns=("vod", "vid")):
+    vod = np.arange(low, high + 5e-4, 1e-3)
+    middle = 0.5 * (vod[1:] + vod[:-1])
+    vid = np.concatenate([[0.0], np.cumsum(np.diff(vod) / gain(middle))])
+    write(folder, "swing.dat", list(columns), [vod, vid - np.interp(0.0, vod, vid)])
+
+
+def test_swing_points(folder, capsys):
+    swing_file(folder, lambda v: np.where(v < -0.7, -100.0, 1000 * (1 - np.where(v > 0, 1.0, 0.5) * v ** 2)))
+    assert post.main(["swing"]) == 0
+    got = figures(capsys)
+    assert got["gain_db"] == pytest.approx(60.0, abs=0.01)
+    assert got["swing_gain_db"] == pytest.approx(20 * math.log10(640), abs=0.02)
+    assert got["gain_at_200mv_db"] == pytest.approx(20 * math.log10(840), abs=0.01)
+    assert got["gain_at_300mv_db"] == pytest.approx(20 * math.log10(640), abs=0.01)
+    assert got["gain_at_450mv_db"] == pytest.approx(20 * math.log10(100), abs=0.01)
+    assert got["monotonic_mv"] == pytest.approx(350, abs=1)
+
+
+def test_swing_short_sweep_fails(folder):
+    swing_file(folder, lambda v: 1000 + 0 * v, low=-0.8, high=0.8)
+    assert post.main(["swing"]) == 1
+
+
+def test_swing_swapped_columns_fail(folder):
+    swing_file(folder, lambda v: 1000 + 0 * v, columns=("vid", "vod"))
+    assert post.main(["swing"]) == 1
+
+
 # ---- Start-up ----------------------------------------------------------
 
 def startup_file(folder, taus, finals=(20e-6, 20e-6, 20e-6)):
