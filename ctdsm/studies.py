@@ -49,8 +49,9 @@ RANGE = {f"range_{name}": {"runs": [("sine", RANGE_CORNER)],
                                     (" 5.625u 0 100p", " 4.04u 0 100p")],
                            "post": [('post = "python3 -m ctdsm.post sine"',
                                      f'post = "python3 -m ctdsm.post sine --count 768 --bin {signal_bin}"')]}
-         for name, dbfs, signal_bin in (("m1dB_bin3", -1, 3), ("m2dB_bin10", -2, 10),
-                                        ("m4dB_bin10", -4, 10), ("m6dB_bin10", -6, 10))}
+         for name, dbfs, signal_bin in (("m1dB_bin3", -1, 3), ("m1dB_bin10", -1, 10),
+                                        ("m2dB_bin10", -2, 10), ("m4dB_bin10", -4, 10),
+                                        ("m6dB_bin10", -6, 10))}
 
 # ---- Crossed corners: the shortest bench of each block -----------------
 CROSSED_CORNERS = ["ss_m20C_1v32", "ff_85C_1v08", "ss_bcs_85C_1v08", "ff_wcs_m20C_1v32"]
@@ -130,6 +131,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ctdsm.studies")
     parser.add_argument("study", choices=["perturbed", "range", "crossed"])
     parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--only", nargs="+", help="run only these labels")
     args = parser.parse_args(argv)
 
     try:
@@ -149,8 +151,15 @@ def main(argv=None):
         print(f"studies: {error}", file=sys.stderr)
         return 2
 
+    if args.only:
+        unknown = set(args.only) - {job[0] for job in jobs}
+        if unknown:
+            print(f"studies: no run labelled {', '.join(sorted(unknown))}", file=sys.stderr)
+            return 2
+        jobs = [job for job in jobs if job[0] in args.only]
     results, lines = run_jobs(jobs, args.jobs)
-    write(os.path.join(OUT, f"{args.study}.txt"), "\n".join(lines) + "\n")
+    name = args.study if not args.only else f"{args.study}-only"
+    write(os.path.join(OUT, f"{name}.txt"), "\n".join(lines) + "\n")
     print("\n".join(lines))
     failed = sum(status != "ran through" for _, status, _ in results)
     print(f"{len(results) - failed} ran through, {failed} failed")

@@ -116,6 +116,52 @@ failed, the cause and the fix. Figures name the run that gave them.
    not been found yet, and the row stays on the pending list with its
    figure.
 
+   The third attempt found the limit in the output PMOS M5. At
+   ss_85C_1v08 with OUTP at 0.896 V its Vds less Vdsat is -64 mV and its
+   gm/gds 3.4, while every other device keeps at least 68 mV. Widening M5
+   alone fails, because the gate of M3X sits at X and tracks M5: its
+   current falls from 4.9 to 1.8 uA, the cross-coupled boost shrinks, and
+   the CMFB pushes more current through M3B, which raises the output
+   common mode by 27 mV (M5 at 120 um gave 44.1 dB). M5 and M6 now go
+   from 45 to 70 um with M3X and M4X from 0.62 to 0.77 um, and the fixed
+   load M3A and M4A from 42 to 44.1 um, so that the CMFB share stays at
+   half its tail current. ``signoff sim signoff/ctdsm.toml ota2 ota2_swing
+   ota1 ota1_swing startup`` gave a least gain of 47.86 dB at ss_85C_1v08
+   and 54.16, 54.71 and 58.01 dB at typ, ss_m20C_1v08 and ff_m20C_1v32,
+   with OTA2 at 403, 296, 305 and 536 MHz and at least 71.4 deg of phase
+   margin. The OTA2 supply current is unchanged (1.047 mA at typ).
+
+2.9 OTA transfer folds beyond 0.4 V a side at ss_m20C_1v08
+   At ss_m20C_1v08 the DC transfer of both OTAs reverses its slope
+   beyond 0.39 V a side (OTA1) and 0.41 V (OTA2), where both output
+   devices enter triode and the cross-coupled load over-cancels. This
+   lies outside the 0.3 V working swing. The swing benches print the
+   gain at 50 to 450 mV a side and the reach of the monotonic part
+   (monotonic_mv), at which the loop model must clip. OTA2 keeps 34.3 dB
+   at 0.45 V a side at ss_85C_1v08 (11.5 dB before the third attempt).
+
+2.10 Comparator load on the OTA outputs
+   The OTA benches held the comparators in reset, where the three inputs
+   load each OTA2 output with 37 fF at typ, against 169 fF with CLK high.
+   OTA2 gave 416.0 MHz and 79.9 deg in reset and 403.4 MHz and 75.1 deg in
+   evaluation, so the benches now instantiate the quantizer at the
+   selects of code 2 with CLK high. Nodesets for a decided latch had no
+   effect, because the operating point needs gmin stepping, which drops
+   them, and an operating point by transient took 12.6 minutes. The
+   latches are left balanced, which puts both drains of every input pair
+   within a few tens of mV of ground as after a decision, so each input
+   carries its whole gate capacitance. The post step checks that state.
+
+2.11 Supply coupling into the bias line
+   The capacitor XCK from AVDD to VN coupled 0.20 of an AVDD disturbance
+   into VN at 8 MHz and 0.40 at 80 MHz, and so into every tail and sink.
+   Without it the ratio is 0.039 and 0.055, and the bias output moves by
+   14 to 18 uA/V in place of 49 to 97 uA/V. A 0.5 pF capacitor from VN
+   to AVSS brought the ratio only to 0.036, because VN already carries
+   about 1 pF of gate, so none was added. The start-up branch alone now
+   starts every case of the startup bench, within 0.066 us at every
+   corner (ss_85C_1v08, case c, the worst).
+
 3 Benches
 ---------
 
