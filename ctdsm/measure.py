@@ -187,3 +187,88 @@ def sndr_db(samples, signal_bin, band_bins, halfwidth=1, dc_bins=2):
     if signal <= 0 or noise <= 0:
         raise MeasureError("no signal or no noise in the band")
     return 10 * math.log10(signal / noise)
+
+
+# ---- DAC edges ---------------------------------------------------------
+
+def window_integrals(t, y, bounds):
+    """Integral of y between each pair of consecutive bounds (trapezoids)."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if len(bounds) < 2:
+        raise MeasureError("fewer than two window bounds")
+    if np.any(np.diff(bounds) <= 0):
+        raise MeasureError("window bounds must rise")
+    if bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise MeasureError("a window lies outside the record")
+    running = np.concatenate(([0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)))
+    return np.diff(np.interp(bounds, t, running))
+
+
+def level_runs(charges):
+    """Runs of equal level in per-period charges, as (level, first, last)."""
+    charges = np.asarray(charges, dtype=float)
+    middle = (np.max(charges) + np.min(charges)) / 2
+    high = charges > middle
+    runs, first = [], 0
+    for k in range(1, len(charges) + 1):
+        if k == len(charges) or high[k] != high[first]:
+            runs.append((bool(high[first]), first, k - 1))
+            first = k
+    return runs
+
+
+def edge_charge_error(charges, spans, least_run=3):
+    """Charge of a rising edge plus that of a falling edge, beyond ideal edges.
+
+    Each period's charge belongs to a run of one bit level. A run's excess
+    is its total charge less what its last period, where the edge has died
+    away, delivers at the same rate over the run's whole span. A common
+    delay of both edges cancels in the sum of a rising and a falling run's
+    excess, so the sum is the unequal part of the two edges. The first run,
+    which starts from reset, is passed over.
+    """
+    charges = np.asarray(charges, dtype=float)
+    spans = np.asarray(spans, dtype=float)
+    if len(spans) != len(charges) or np.any(spans <= 0):
+        raise MeasureError("each period needs a positive span")
+    if len(charges) < 2 * least_run + 1:
+        raise MeasureError(f"{len(charges)} periods are too few")
+    if np.max(charges) - np.min(charges) <= 1e-3 * np.max(np.abs(charges)):
+        raise MeasureError("the bit never changes")
+    excess = {True: [], False: []}
+    for high, first, last in level_runs(charges)[1:]:
+        if last - first + 1 < least_run:
+            raise MeasureError(f"a run of {last - first + 1} periods, at least {least_run} needed")
+        run = slice(first, last + 1)
+        rate = charges[last] / spans[last]
+        excess[high].append(np.sum(charges[run]) - rate * np.sum(spans[run]))
+    if not excess[True] or not excess[False]:
+        raise MeasureError("no rising and falling edge after the first run")
+    return float(np.mean(excess[True]) + np.mean(excess[False]))
+
+
+def switch_delays(t, clock, falling_node, rising_node, clock_level, node_level, span=2e-9):
+    """Delays from clock falls to the mean crossing of two switch nodes.
+
+    falling_node and rising_node move in opposite directions at one bit
+    edge. Returns the mean delay of edges at which falling_node falls and
+    the mean delay of those at which it rises.
+    """
+    clock_falls = crossings(t, clock, clock_level, rising=False)
+    delays = []
+    for down in (True, False):
+        first = crossings(t, falling_node, node_level, rising=not down)
+        other = crossings(t, rising_node, node_level, rising=down)
+        found = []
+        for instant in first:
+            partner = other[np.abs(other - instant) < span]
+            before = clock_falls[clock_falls < min(instant, *partner)] if len(partner) else []
+            if len(partner) != 1 or len(before) == 0:
+                raise MeasureError(f"switch node crossing at {instant * 1e9:.3f} ns has no partner or clock edge")
+            found.append((instant + partner[0]) / 2 - before[-1])
+        if not found:
+            raise MeasureError("no switch edge in that direction")
+        delays.append(float(np.mean(found)))
+    return delays[0], delays[1]

@@ -143,6 +143,36 @@ def sine(args):
         show(f"{stage}_peak_mv", peak * 1e3)
 
 
+def edges(args):
+    """Edge charge and switching delay of DAC1 unit 0 at each DAC net load.
+
+    The charge that unit 0 delivers is read as the current into the N
+    summing node less that into the P node, in each period between
+    register edges (falling CLK).
+    """
+    loads = [load.strip() for load in args.loads.split(",") if load.strip()]
+    if not loads:
+        raise MeasureError("no DAC net load given")
+    columns = ["time", "clk"]
+    for load in loads:
+        columns += [f"ip{load}", f"in{load}", f"swp{load}", f"swn{load}"]
+    data = table("edges.dat", columns, 100)
+    t = data["time"]
+    bounds = measure.crossings(t, data["clk"], args.dvdd / 2, rising=False)
+    errors = []
+    for load in loads:
+        current = data[f"in{load}"] - data[f"ip{load}"]
+        charges = measure.window_integrals(t, current, bounds)
+        error = measure.edge_charge_error(charges, np.diff(bounds)) * 1e15
+        rise, fall = measure.switch_delays(t, data["clk"], data[f"swp{load}"], data[f"swn{load}"],
+                                           args.dvdd / 2, args.node_level)
+        show(f"charge_diff_{load}f_fc", error)
+        show(f"delay_rise_{load}f_ps", rise * 1e12)
+        show(f"delay_fall_{load}f_ps", fall * 1e12)
+        errors.append(abs(error))
+    show("charge_diff_fc", measure.worst(errors))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ctdsm.post")
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -160,6 +190,11 @@ def main(argv=None):
     p.add_argument("--guard-ns", type=float, default=0.25, help="final value this far before the next register edge")
     p.add_argument("--sample-ns", type=float, default=0.1, help="sampling instant this far before CLKC rises")
     p.set_defaults(run=settle)
+    p = sub.add_parser("edges")
+    p.add_argument("--dvdd", type=float, default=float(os.environ.get("SIGNOFF_DVDD", "0") or 0))
+    p.add_argument("--loads", default="20,40,80", help="fF, as in the column names")
+    p.add_argument("--node-level", type=float, default=0.6, help="V, midway between the references")
+    p.set_defaults(run=edges)
     for name, run, skip, count in (("dc", dc, 32, 256), ("sine", sine, 32, 1088)):
         p = sub.add_parser(name)
         p.add_argument("--dvdd", type=float, default=float(os.environ.get("SIGNOFF_DVDD", "0") or 0))

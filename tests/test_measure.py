@@ -191,3 +191,28 @@ def test_garbled_tables_fail(tmp_path, text):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_table(tmp_path / "none.dat", ["time"])
+
+
+# ---- DAC edges ---------------------------------------------------------
+
+def test_edge_charge_error_sums_unequal_edges():
+    # runs of four periods, the rising edge costs 3 and the falling edge gives 1
+    high, low = [7.0, 10.0, 10.0, 10.0], [-9.0, -10.0, -10.0, -10.0]
+    charges = [10.0] * 4 + high + low + high + low
+    assert measure.edge_charge_error(charges, [1.0] * len(charges)) == pytest.approx(-2.0)
+
+
+def test_edge_charge_error_scales_steady_rate_by_span():
+    charges = [10.0] * 4 + [-10.0, -10.0, -10.0, -11.0] + [10.0, 10.0, 10.0, 11.0]
+    spans = [1.0] * 7 + [1.1] + [1.0] * 3 + [1.1]
+    assert measure.edge_charge_error(charges, spans) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_edge_charge_error_needs_matching_spans():
+    with pytest.raises(MeasureError):
+        measure.edge_charge_error([10.0] * 4 + [-10.0] * 4 + [10.0] * 4, [1.0] * 5)
+
+
+def test_short_run_fails():
+    with pytest.raises(MeasureError):
+        measure.edge_charge_error([10.0] * 4 + [-10.0] * 2 + [10.0] * 4, [1.0] * 10)

@@ -185,3 +185,78 @@ def test_sine_figures(folder, capsys):
     assert got["sndr_db"] == pytest.approx(expected, abs=1e-3)
     assert got["int2_peak_mv"] == pytest.approx(150, rel=0.01)
     assert got["int1_peak_mv"] == pytest.approx(75, rel=0.01)
+
+
+# ---- DAC edges ---------------------------------------------------------
+
+UNIT_AMPS = 8.33e-6
+
+
+def ramp(t, instant, width=20e-12):
+    return np.clip((t - instant) / width + 0.5, 0.0, 1.0)
+
+
+def edges_file(folder, skews, columns=None):
+    """Bit runs of four periods behind register edges at 5 ns steps.
+
+    skews maps each load to its (rise, fall) delay after the clock falls.
+    """
+    period, step = 5e-9, 5e-12
+    t = np.arange(0, 101e-9 + step / 2, step)
+    phase = t % period
+    distance = np.where(phase < period / 4, -phase, np.minimum(phase - period / 2, period - phase))
+    clock = 1.2 * np.clip(0.5 + distance / 50e-12, 0, 1)
+    bits = [1] * 4 + ([0] * 4 + [1] * 4) * 2
+    rows = [t, clock]
+    names = ["time", "clk"]
+    for load, (rise, fall) in skews.items():
+        level = np.ones_like(t)
+        for k in range(1, len(bits)):
+            if bits[k] != bits[k - 1]:
+                instant = (k + 1) * period + (rise if bits[k] else fall)
+                edge = ramp(t, instant)
+                level = np.where(t >= instant - 20e-12, edge if bits[k] else 1 - edge, level)
+        signed = 2 * level - 1
+        rows += [-UNIT_AMPS * signed - 16.7e-6, UNIT_AMPS * signed + 16.7e-6,
+                 0.6 - 0.25 * signed, 0.6 + 0.25 * signed]
+        names += [f"ip{load}", f"in{load}", f"swp{load}", f"swn{load}"]
+    write(folder, "edges.dat", columns or names, rows)
+
+
+def test_edges_skew_gives_charge_and_delays(folder, capsys):
+    edges_file(folder, {"20": (600e-12, 630e-12), "40": (700e-12, 700e-12), "80": (800e-12, 770e-12)})
+    assert post.main(["edges", "--dvdd", "1.2"]) == 0
+    got = figures(capsys)
+    swing = 4 * UNIT_AMPS * 1e15
+    assert got["charge_diff_20f_fc"] == pytest.approx(swing * 30e-12, rel=0.01)
+    assert got["charge_diff_40f_fc"] == pytest.approx(0.0, abs=0.01)
+    assert got["charge_diff_80f_fc"] == pytest.approx(-swing * 30e-12, rel=0.01)
+    assert got["delay_rise_20f_ps"] == pytest.approx(600, abs=1)
+    assert got["delay_fall_20f_ps"] == pytest.approx(630, abs=1)
+    assert got["delay_fall_80f_ps"] == pytest.approx(770, abs=1)
+
+
+@pytest.mark.parametrize("skews", [{"20": (600e-12, 660e-12), "40": (600e-12, 610e-12)},
+                                   {"20": (600e-12, 610e-12), "40": (660e-12, 600e-12)}])
+def test_edges_takes_worst_load(folder, capsys, skews):
+    edges_file(folder, skews)
+    assert post.main(["edges", "--dvdd", "1.2", "--loads", "20,40"]) == 0
+    assert figures(capsys)["charge_diff_fc"] == pytest.approx(4 * UNIT_AMPS * 60e-12 * 1e15, rel=0.01)
+
+
+def test_edges_without_file_fails(folder):
+    assert post.main(["edges", "--dvdd", "1.2"]) == 1
+
+
+def test_edges_with_missing_load_fails(folder):
+    edges_file(folder, {"20": (600e-12, 600e-12), "40": (600e-12, 600e-12)})
+    assert post.main(["edges", "--dvdd", "1.2"]) == 1
+
+
+def test_edges_with_steady_bit_fails(folder):
+    edges_file(folder, {"20": (600e-12, 600e-12)})
+    lines = (folder / "edges.dat").read_text().splitlines()
+    first = lines[1].split()
+    steady = [" ".join(line.split()[:2] + first[2:]) for line in lines[1:]]
+    (folder / "edges.dat").write_text("\n".join([lines[0]] + steady) + "\n")
+    assert post.main(["edges", "--dvdd", "1.2", "--loads", "20"]) == 1
