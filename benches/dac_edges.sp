@@ -53,9 +53,9 @@ CWD20   SD20  DVSS 40f
 CWD40   SD40  DVSS 40f
 CWD80   SD80  DVSS 40f
 
-XD1_20  DAC20 DVDD DVDD S1P20 S1N20 VREFP VREFN DVDD DVSS AVSS dac rw=2e-6   rl=230e-6
-XD1_40  DAC40 DVDD DVDD S1P40 S1N40 VREFP VREFN DVDD DVSS AVSS dac rw=2e-6   rl=230e-6
-XD1_80  DAC80 DVDD DVDD S1P80 S1N80 VREFP VREFN DVDD DVSS AVSS dac rw=2e-6   rl=230e-6
+XD1_20  DAC20 DVDD DVDD S1P20 S1N20 VREFP VREFN DVDD DVSS AVSS dac rw=2e-6   rl=230.5e-6
+XD1_40  DAC40 DVDD DVDD S1P40 S1N40 VREFP VREFN DVDD DVSS AVSS dac rw=2e-6   rl=230.5e-6
+XD1_80  DAC80 DVDD DVDD S1P80 S1N80 VREFP VREFN DVDD DVSS AVSS dac rw=2e-6   rl=230.5e-6
 XD2_20  DAC20 DVDD DVDD S2P20 S2N20 VREFP VREFN DVDD DVSS AVSS dac rw=0.5e-6 rl=147e-6
 XD2_40  DAC40 DVDD DVDD S2P40 S2N40 VREFP VREFN DVDD DVSS AVSS dac rw=0.5e-6 rl=147e-6
 XD2_80  DAC80 DVDD DVDD S2P80 S2N80 VREFP VREFN DVDD DVSS AVSS dac rw=0.5e-6 rl=147e-6

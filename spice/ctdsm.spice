@@ -11,7 +11,7 @@ XOTA1  S1P S1N O1P O1N VCM IBOTA1 AVDD AVSS             ota1
 XOTA2  S2P S2N O2P O2N VCM IBOTA2 AVDD AVSS             ota2
 
 * feedback DACs
-XDAC1  DAC0 DAC1 DAC2 S1P S1N VREFP VREFN DVDD DVSS AVSS dac rw=2e-6   rl=230e-6
+XDAC1  DAC0 DAC1 DAC2 S1P S1N VREFP VREFN DVDD DVSS AVSS dac rw=2e-6   rl=230.5e-6
 XDAC2  DAC0 DAC1 DAC2 S2P S2N VREFP VREFN DVDD DVSS AVSS dac rw=0.5e-6 rl=147e-6
 
 * quantizer, clock and decoder
