@@ -162,6 +162,57 @@ failed, the cause and the fix. Figures name the run that gave them.
    starts every case of the startup bench, within 0.066 us at every
    corner (ss_85C_1v08, case c, the worst).
 
+2.12 DAC edges against the routed load
+   The decoder flip-flop's QN edge reaches a given level later per fF of
+   wire when it rises than when it falls, so the first DAC inverter,
+   sized against the estimated 40 fF, cancelled the intersymbol
+   interference at that load alone. The dac_edges bench drives both DACs
+   and a select buffer from a real flip-flop behind the clock buffer, and
+   sums the charge of a rising and a falling DAC1 unit edge into summing
+   nodes held by 1.49 pF and 50 ohm to VCM. With the old DAC the sum
+   moved by 1.65 fC between 20 and 80 fF of wire at typ and by 2.57 fC at
+   ss_m20C_1v08, about 0.82 ps of skew a fF. At typ the rising and
+   falling arrival times have equal slopes against the wire (2.48 and
+   2.52 ps/fF) at 0.45 DVDD, so each bit now enters through a receiver
+   inverter that trips there, and stage A takes out the remaining fixed
+   skew of about 38 ps.
+
+   The level of equal slopes moves over the corners (at 0.5 DVDD the
+   rise-minus-fall slope is 1.58 ps/fF at ss_m20C_1v08, 0.48 at typ and
+   -0.07 at ff_m20C_1v32), and the receiver threshold does not follow
+   it. Three attempts on the row dac_edge_charge (0.33 fC, 10 ps of skew
+   at 8.3 uA a side) were made with ``signoff sim signoff/ctdsm.toml
+   dac_edges``. Attempt 1 (receiver N 1 um and P 0.55 um) gave at worst
+   0.473 fC at ss_m20C_1v08 with 80 fF, attempt 2 (receiver N 2 um and
+   P 1.1 um) 0.504 fC at ss_85C_1v08, and attempt 3 (every stage and the
+   switches twice as wide) 0.478 fC at ss_85C_1v08 and 0.398 fC at
+   ff_m20C_1v32. The spread between 20 and 80 fF is now 0.02 to 0.26 fC
+   at every corner, against 0.94 to 2.57 fC before, so the edges hardly
+   follow the routed load, but the fixed skew moves with process and
+   temperature. The row stays on the pending list with 0.478 fC. A latch
+   that re-clocks each bit was tried in a scratch deck at typ and
+   dropped, because a write clock late enough for 80 fF moved the
+   switches 250 to 320 ps later and an earlier one left 3.2 fC.
+
+2.13 DAC switch wells on the logic supply
+   The PMOS switch wells were on DVDD with their sources on VREFP.
+   Through a DVDD ramp under live references, VREFP delivered up to
+   6.9 mA and 11 mA flowed back into DVDD at ss_85C_1v08 (0.62 mA and
+   0.84 mA at typ). A selector of two PMOS now holds the wells at the
+   higher of VREFP and DVDD. The dac_static bench gives a peak VREFP
+   current of 63 to 79 uA at every corner, which is the unit resistors
+   with every switch on VREFP, and 0.9 to 1.6 uA back into DVDD (row
+   dac_vrefp_supply_order).
+
+2.14 DAC unit resistance against the input path
+   With 8 um and 16 um switches the DAC1 unit with its switches stood
+   0.08 % above three input resistors at typ, +0.58 % at ss_m20C_1v08
+   and -0.11 % at ff_m20C_1v32, since the switch ran from 160 to 404 ohm.
+   A shorter unit alone would have left +-0.34 %. The switches are now
+   twice as wide (80 to 191 ohm) and the DAC1 units 230.5 um long, which
+   leaves -0.19 to +0.15 % over the four corners (row dac_gain_match in
+   the dac_static bench).
+
 3 Benches
 ---------
 
@@ -286,7 +337,8 @@ failed, the cause and the fix. Figures name the run that gave them.
    changes gave 69.1 dB, with all three DAC bits switching 447 to 454 ps
    after the falling clock edge. The sine bench gave 68.6 dB at typ, both
    from ``signoff sim signoff/ctdsm.toml sine --corner typ`` and in the CI
-   run of d4de38f.
+   run of d4de38f. Note 2.12 later replaced the 1.65 um inverter by a
+   receiver whose edges hardly follow the routed load.
 
 3.8 Time step too small in the DC bench at ss_85C_1v08
    With the new decoder the DC bench stopped at 814.003 ns at
