@@ -55,7 +55,8 @@ RANGE = {f"range_{name}": {"runs": [("sine", RANGE_CORNER)],
 
 # ---- Crossed corners: the shortest bench of each block -----------------
 CROSSED_CORNERS = ["ss_m20C_1v32", "ff_85C_1v08", "ss_bcs_85C_1v08", "ff_wcs_m20C_1v32"]
-CROSSED_BENCHES = ["ota1", "ota2", "ota1_swing", "ota2_swing", "startup", "matrix", "settle"]
+CROSSED_BENCHES = ["ota1", "ota2", "ota1_swing", "ota2_swing", "startup", "matrix", "settle",
+                   "dac_edges", "dac_static"]
 CROSSED_MODULATOR = [("sine", "ss_bcs_85C_1v08")]
 
 

@@ -468,3 +468,14 @@ failed, the cause and the fix. Figures name the run that gave them.
    simulation's own error floor lies near -70 dBc. A tighter reltol on
    the sine bench must settle this before a design change is judged on
    this row.
+
+3.13 DAC edge bench numerics
+   The first scratch deck of the dac_edges bench, at reltol 1e-5 and
+   abstol 1e-13, stopped at the first register edge with a time step too
+   small on the DVSS source. reltol 1e-4 with the default abstol runs
+   through, and a 5 ps print step takes a fifth of the time of 1 ps. The
+   first charge code cut the periods at the rising CLK edge, so each DAC
+   edge fell inside a period and 54 fC was read for a 0.7 fC error.
+   Periods now run between register edges. The first mismatch run failed
+   because a control vector read with ``$&`` is gone once the next ``op``
+   opens a new plot, so the DVDD level is kept in a shell variable.
