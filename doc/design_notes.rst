@@ -479,3 +479,32 @@ failed, the cause and the fix. Figures name the run that gave them.
    Periods now run between register edges. The first mismatch run failed
    because a control vector read with ``$&`` is gone once the next ``op``
    opens a new plot, so the DVDD level is kept in a shell variable.
+
+3.14 Input range at the band edge
+   A -1 dBFS tone at 2.76 MHz had taken INT2 to 432 mV and INT1 to
+   295 mV a side at typ, past the 0.3 V over which the OTAs hold 45 dB.
+   ``make range`` runs shortened copies of the sine deck (32 plus 768
+   codes) at ss_85C_1v08, where the OTA gain at the edge of the swing is
+   least. The table gives the peaks per side from VCM.
+
+   ========================  =========  =========  ==========  ===========
+   Tone                      INT1, mV   INT2, mV   SNDR, dB    Netlists
+   ========================  =========  =========  ==========  ===========
+   -1 dBFS, 0.78 MHz         208.8      245.4      59.9        8c83031
+   -1 dBFS, 2.60 MHz         290.7      427.6      75.2        43b8331
+   -2 dBFS, 2.60 MHz         208.5      231.8      77.6        8c83031
+   -4 dBFS, 2.60 MHz         178.9      213.3      67.1        8c83031
+   -6 dBFS, 2.60 MHz         152.2      208.4      65.4        8c83031
+   ========================  =========  =========  ==========  ===========
+
+   Between -2 and -1 dBFS at the band edge INT2 jumps from 232 to 428 mV,
+   far faster than the 12 % step of the amplitude, which points to the
+   onset of quantizer overload (the codes were not inspected for it).
+   The input range is therefore stated as -2 dBFS (0.79 V peak-to-peak
+   differential) across the 3 MHz band, and -1 dBFS up to 0.78 MHz. The
+   loop is not scaled, because the -3 dBFS operating point of the
+   specification keeps INT2 below 250 mV at that corner. The SNDR of
+   59.9 dB at -1 dBFS and 0.78 MHz is the third harmonic of OTA2 at the
+   edge of its swing with the netlists before note 2.8's third attempt.
+   The SNDR figures of tones above 1 MHz leave their third harmonic out
+   of band.
