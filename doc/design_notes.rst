@@ -508,3 +508,81 @@ failed, the cause and the fix. Figures name the run that gave them.
    edge of its swing with the netlists before note 2.8's third attempt.
    The SNDR figures of tones above 1 MHz leave their third harmonic out
    of band.
+
+3.15 Perturbed modulator decks
+   ``make perturbed`` runs copies of the dc and sine decks, each with
+   one change: the clock high time 10 % shorter (duty45), both supplies
+   40 mV lower or higher (supply_low, supply_high), the tone 60 degrees
+   later (phase60), the step cap at 80 ps (step80), and the clock 1 ps
+   later with the input 0.1 uV higher (late_clock). On the netlists of
+   7d6c28d, with gear and the 100 ps cap, every dc copy ran through with
+   no time step too small: duty45 at typ (0.39 % of full scale,
+   3.70 mW), supply_high at ss_m20C_1v08 (0.65 %), step80 at ss_85C_1v08
+   (0.78 %) and late_clock at ff_m20C_1v32 (0.52 %). The sine copies
+   duty45, supply_low, phase60 and step80 at typ ran beside other
+   simulations and each had used more than 65 minutes of CPU time
+   without ending when this note was written.
+
+3.16 Package model and on-chip decoupling
+   The dc and sine benches fed the modulator from ideal supplies, and
+   the IP had no decoupling of its own. The fixture now puts 2 nH and
+   0.15 ohm, one bond wire and its pad, in each of AVDD, AVSS, DVDD and
+   DVSS, and the top level carries 20 pF of cmim from AVDD to AVSS and
+   from DVDD to DVSS, each with a second 20 pF behind an 11 ohm rppd.
+   Against the 4 nH loop of a supply and its ground, 40 pF resonates
+   near 400 MHz, the second clock harmonic, with a characteristic
+   impedance of 10 ohm, which the 11 ohm branch damps. Power is now
+   taken at the bench sources. With gear and the package, the dc bench
+   at typ (``signoff sim signoff/ctdsm.toml dc --corner typ`` on
+   8c83031) gave the code mean of the ideal supplies, 0.39 % of full
+   scale, and 3.69 mW.
+
+   Gear with the 100 ps cap took 1.24 times the CPU time of trap on 100
+   clock cycles of the dc deck with the package, and 1.13 times without
+   it (scratch copies of that deck, run side by side), against the equal
+   times measured on the decks of e096380. The decks use gear all the
+   same, because it ran every perturbed copy of note 3.15.
+
+3.17 Sine figure against the step control
+   The sine deck was run at reltol 1e-4 with a 50 ps cap on the netlists
+   of e096380 through ``signoff sim``, which ended it at the bench's
+   110-minute limit after 90 minutes of CPU time with no figure. A run of
+   the present netlists at reltol 1e-4 was started with ngspice alone and
+   stopped unfinished to free the machine. So no converged figure exists
+   yet, and the cause of the -73 dBc at bins 2 and 3 is not found.
+
+3.18 Crossed corners
+   ``make crossed`` runs each block's shortest bench at four corners
+   outside the locked ones: ss_m20C_1v32 and ff_85C_1v08 cross supply
+   and temperature against the MOS corner, and ss_bcs_85C_1v08 and
+   ff_wcs_m20C_1v32 cross the passives against it (bcs resistors and
+   capacitors with slow MOS at 1.08 V and 85 C, wcs with fast MOS at
+   1.32 V and -20 C). The run of 7d6c28d's netlists gave the figures
+   below, and every bench ran through.
+
+   =====================  ============  ===========  ===============  ================
+   Row                    ss_m20C_1v32  ff_85C_1v08  ss_bcs_85C_1v08  ff_wcs_m20C_1v32
+   =====================  ============  ===========  ===============  ================
+   ota1_ugb, MHz          580.4         749.4        624.4            734.8
+   ota1_pm, deg           79.7          73.0         73.2             79.2
+   ota1_cmfb_pm, deg      67.8          64.3         **54.1**         69.1
+   ota2_ugb, MHz          352.8         458.2        392.7            424.5
+   ota2_pm, deg           78.0          73.0         73.8             77.3
+   ota2_cmfb_pm, deg      70.3          66.6         58.0             71.6
+   ota1_swing_gain, dB    63.8          **43.5**     **44.0**         60.4
+   ota2_swing_gain, dB    60.7          45.7         46.7             58.6
+   bias_startup, us       0.040         0.057        0.071            0.036
+   matrix_tau, ns         0.271         0.216        0.272            0.260
+   threshold_settling, ns 1.023         1.102        1.617            0.817
+   dac_edge_charge, fC    0.283         **1.120**    **0.599**        0.324
+   dac_gain_match, %      -0.054        -0.063       0.180            -0.195
+   =====================  ============  ===========  ===============  ================
+
+   Four figures miss three rows, all at 85 C and 1.08 V. OTA1 loses gain at the edge of its swing at 85 C, as OTA2
+   did before note 2.8, and its CMFB margin falls with the low-resistance
+   passives. The DAC edge charge grows with the fast corner, as in
+   note 2.12. None is mended yet, and each stands in the pending list.
+   The whole modulator's sine deck at ss_bcs_85C_1v08, where the RC
+   products are about 0.8 of typical and the loop delay is longest, was
+   started and stopped unfinished to free the machine, so the INT2 peak
+   at that crossing is not known.

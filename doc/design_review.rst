@@ -63,7 +63,7 @@ estimated wire loads.
      - Ramp-based offset runs of 60 quantizer samples need about 33
        core-hours.
      - Bisection of each threshold within one run.
-     - CPU-time table in section 3.
+     - CPU-time table in section 5.
    * - R6
      - medium
      - The DC window could open while the bias was still starting.
@@ -116,9 +116,10 @@ of the project's configuration or a change to a bench.
      - Both OTAs hold their gain to 0.3 V a side at 1.08 V. Gain against
        output voltage is measured at every corner.
      - Rows ota1_swing_gain and ota2_swing_gain (least gain over 0.3 V a
-       side, at least 45 dB): least 46.5 dB (OTA1, met) and 44.9 dB (OTA2,
-       missed and pending), both at ss_85C_1v08. The curve enters the
-       model when the model is built.
+       side, at least 45 dB): least 46.5 dB (OTA1) and 47.9 dB (OTA2, ``signoff sim`` on
+       43b8331), both at ss_85C_1v08.
+       The swing benches print the gain to 0.45 V a side for the model,
+       which is not built yet.
    * - S2
      - One offset figure a sample for three comparators passes a true sigma
        of 10 mV, whether it is the worst or the mean of the three.
@@ -174,8 +175,8 @@ five findings and the runs that cover them.
        the overdrive as mobility falls, so the swing stops near 0.8 V.
      - Headroom sized at ss_85C_1v08, gain at 0.3 V a side held to 45 dB
        at every corner by a project row.
-     - Rows ota1_swing_gain and ota2_swing_gain at all four corners, see
-       section 4, finding U5 and design note 2.8.
+     - Rows ota1_swing_gain and ota2_swing_gain at all four corners,
+       least 46.5 dB (OTA1) and 47.9 dB (OTA2, design note 2.8).
    * - T2
      - Timed from the start of a 1 ms ramp, the slowest start reads about
        1000 us against 2 us.
@@ -201,12 +202,114 @@ five findings and the runs that cover them.
        near a CLKB fall, can leave two one-hot lines both off or both on,
        which moves all three thresholds.
      - RST_N is released in the middle of a CLK low phase in the dc and
-       sine benches. The settle bench keeps a level 10 uV from a
-       threshold.
+       sine benches. A settle case 10 uV from a threshold is still to be
+       added.
      - The dc and sine benches (release at 201.25 ns and 21.25 ns). The
-       settle bench, see section 4.
+       settle bench has no level 10 uV from a threshold yet.
 
-3 CPU time of the benches
+4 Findings on the first landing
+-------------------------------
+
+The design at e096380 was read as netlists and benches, and the whole
+modulator was run at the typical corner under conditions that no bench
+used. The table gives each finding, its fix and the run that covers it.
+Every figure comes from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 28 28 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, result
+   * - U1
+     - high
+     - A copy of the sine deck with the clock high time 10 % shorter
+       stopped at 3.36 us with a time step too small, on a path that the
+       committed run did not take.
+     - The cause is a Newton iterate that runs into NaN in the kit's
+       PSP103, which has no step limiting (design note 3.11). Both
+       modulator decks now use gear with the 100 ps step cap, which also
+       damps the package resonance.
+     - ``make perturbed`` (design note 3.15): the dc deck ran through
+       under four perturbations at the four corners.
+   * - U2
+     - high
+     - The DAC1 edges cancelled their rise-fall skew at the estimated
+       40 fF of DAC wire alone, about 0.56 ps a fF.
+     - A receiver inverter at 0.45 DVDD in front of each unit, where the
+       flip-flop's rising and falling edges arrive equally late per fF.
+     - Row dac_edge_charge at every corner: the spread between 20 and
+       80 fF fell from 0.94-2.57 fC to 0.02-0.26 fC, but the fixed skew
+       over the corners leaves 0.478 fC at ss_85C_1v08 against 0.33 fC
+       after three attempts (design note 2.12), pending.
+   * - U3
+     - medium
+     - XCK coupled 0.4 of an AVDD disturbance into the bias gate line.
+     - XCK removed. VN carries about 1 pF of gate, so no capacitor to
+       AVSS was added.
+     - Design note 2.11: VN follows AVDD by 0.039 at 8 MHz. bias_startup
+       at every corner (startup case c, the start-up branch alone).
+   * - U4
+     - medium
+     - The DAC PMOS wells on DVDD were forward biased from VREFP while
+       DVDD was low: 6.9 mA from VREFP at ss_85C_1v08.
+     - A two-PMOS selector holds the wells at the higher of VREFP and
+       DVDD.
+     - Row dac_vrefp_supply_order (bench dac_static, DVDD ramped under
+       live references): 63 to 79 uA at every corner, the unit resistors
+       alone.
+   * - U5
+     - medium
+     - The OTA benches held the comparators in reset, the settle bench
+       loaded each DAC net with 13 fF, and the offset bench drove the
+       comparators from 50 ohm.
+     - The OTA benches hold the quantizer in evaluation, the heavier
+       load (169 fF against 37 fF a side, design note 2.10).
+     - ota1 and ota2 rows at every corner. The settle and offset benches
+       are not yet changed.
+   * - U6
+     - medium
+     - Every supply of the dc and sine benches was ideal, and the IP had
+       no decoupling of its own.
+     - 2 nH and 0.15 ohm in each supply and ground pin in the benches,
+       and 40 pF on AVDD and on DVDD in the top level, half of it behind
+       11 ohm to damp the package resonance (design note 3.16).
+     - dc at typ with the package: 0.39 % of full scale and 3.69 mW
+       (``signoff sim`` on 8c83031).
+   * - U7
+     - low
+     - The transistor SNDR moved by about 4 dB with the step control.
+     - None yet. The run at a tighter tolerance did not finish in this
+       revision (design note 3.17).
+     - Open.
+   * - U8
+     - low
+     - The CLKB stage was sized for 27 flip-flop clock pins.
+     - CLKB stage and predriver sized for five pins and 30 fF.
+     - threshold_settling at every corner: 1.10 ns at typ and 1.84 ns at
+       ss_m20C_1v08 (``signoff sim`` on 8c83031).
+   * - U9
+     - low
+     - The DAC switch added 0.5 % to each 30 kohm unit.
+     - Switches twice as wide and DAC1 units 230.5 um long.
+     - Row dac_gain_match: -0.19 to +0.15 % over the corners (design
+       note 2.14).
+   * - U10
+     - medium
+     - A -1 dBFS tone at 2.76 MHz took INT2 to 432 mV a side at typ.
+     - The input range is stated as -2 dBFS across the band.
+     - ``make range`` at ss_85C_1v08 (design note 3.14): -2 dBFS at
+       2.60 MHz gives 232 mV, -1 dBFS 428 mV.
+
+The changed lines of the OTA1 fault patch kept a comment on the loop
+crossing that was false for the patched capacitor. They now say that the
+29 fF is a tenth of what the crossing needs, and the patch still fails
+ota1_pm (13.8 deg at typ in a scratch copy).
+
+5 CPU time of the benches
 -------------------------
 
 Every bench was timed at the typical corner, one ngspice thread, with
