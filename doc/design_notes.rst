@@ -518,10 +518,23 @@ failed, the cause and the fix. Figures name the run that gave them.
    7d6c28d, with gear and the 100 ps cap, every dc copy ran through with
    no time step too small: duty45 at typ (0.39 % of full scale,
    3.70 mW), supply_high at ss_m20C_1v08 (0.65 %), step80 at ss_85C_1v08
-   (0.78 %) and late_clock at ff_m20C_1v32 (0.52 %). The sine copies
-   duty45, supply_low, phase60 and step80 at typ ran beside other
-   simulations and each had used more than 65 minutes of CPU time
-   without ending when this note was written.
+   (0.78 %) and late_clock at ff_m20C_1v32 (0.52 %). Every sine copy at
+   typ ran through as well, the case that had stopped under trap among
+   them.
+
+   ============  ========  =========  =========  ============
+   Sine copy     SNDR, dB  INT1, mV   INT2, mV   CPU time, s
+   ============  ========  =========  =========  ============
+   duty45        69.02     192.1      255.8      3968
+   supply_low    67.68     193.1      258.3      3933
+   phase60       70.80     191.4      258.4      4000
+   step80        70.46     185.8      254.5      4066
+   ============  ========  =========  =========  ============
+
+   The CPU times were taken with ten to eighteen simulations on the eight
+   cores, which inflates them (design review, section 5). The spread of
+   3.1 dB over copies that differ by a few picoseconds or millivolts is
+   the numerical spread of note 3.12, not a property of the circuit.
 
 3.16 Package model and on-chip decoupling
    The dc and sine benches fed the modulator from ideal supplies, and
@@ -549,7 +562,16 @@ failed, the cause and the fix. Figures name the run that gave them.
    110-minute limit after 90 minutes of CPU time with no figure. A run of
    the present netlists at reltol 1e-4 was started with ngspice alone and
    stopped unfinished to free the machine. So no converged figure exists
-   yet, and the cause of the -73 dBc at bins 2 and 3 is not found.
+   yet.
+
+   The four perturbed sine copies of note 3.15, on the present netlists,
+   put bins 2 and 3 at -77 to -90 dBc, no longer the largest in-band
+   bins. In duty45 and supply_low bin 3 is the largest at -77 and
+   -74 dBc, in phase60 and step80 bin 10 (-77 and -76 dBc). The phase60 copy shows a start-up transient in its first
+   136 codes (a mean residual of 0.02 of full scale against 0.004 in the
+   others), which the two DC bins that the SNDR code leaves out mostly
+   hold. The cause of the earlier -73 dBc at bins 2 and 3 was therefore
+   not isolated, and on these netlists it is not the limit.
 
 3.18 Crossed corners
    ``make crossed`` runs each block's shortest bench at four corners

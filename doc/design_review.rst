@@ -234,7 +234,9 @@ Every figure comes from the schematic.
        modulator decks now use gear with the 100 ps step cap, which also
        damps the package resonance.
      - ``make perturbed`` (design note 3.15): the dc deck ran through
-       under four perturbations at the four corners.
+       under four perturbations at the four corners, and the sine deck
+       under four at typ (67.68 to 70.80 dB), the shorter clock high
+       time among them.
    * - U2
      - high
      - The DAC1 edges cancelled their rise-fall skew at the estimated
@@ -312,14 +314,12 @@ ota1_pm (13.8 deg at typ in a scratch copy).
 5 CPU time of the benches
 -------------------------
 
-Every bench was timed at the typical corner, one ngspice thread, with
-``time signoff sim signoff/ctdsm.toml BENCH --corner typ`` on the 8-core
-machine while other simulations ran beside it, on the netlists of commit
-d8feed2 (580 transistors in the whole modulator, the step capped at
-100 ps in the modulator decks). The DC and sine times are the user times
-of ngspice alone on the decks of the CI run of d8feed2, with the input
-moved by 0.1 uV. The table gives the CPU time of a run and the number of
-runs that CI makes.
+The CPU time of every simulation of the clean-clone CI run of 46fb3dd was
+sampled from the process table every 20 s, so runs shorter than that are
+given from earlier timed runs. The first 25 minutes of that run shared the
+eight cores with four other simulations and a niced mismatch run, which
+inflates the times of that phase. The table gives the CPU time of a run
+and the number of runs that CI makes.
 
 .. list-table::
    :header-rows: 1
@@ -330,45 +330,52 @@ runs that CI makes.
      - Runs in CI
      - Note
    * - ota1, ota2
-     - 8.7 s
+     - 5 to 11 s
      - 4 each, 4 more for the planted fault
      - AC, four loop-gain analyses
    * - ota1_swing, ota2_swing
-     - 2.6 s
+     - about 3 s
      - 4 each
      - DC sweep
    * - startup
-     - 3.4 s
+     - about 3 s
      - 4
      - three cases to 1.01 ms
    * - matrix
-     - 4.6 s
+     - about 5 s
      - 4
      - DC sweep of one switch
    * - settle
-     - 148 s
+     - 84 to 159 s
      - 4
      - 76 ns, quantizer, decoder and clock buffer
    * - offset
-     - 47 s a sample
+     - 46 s a sample on average
      - 30
      - bisection, ten steps of one evaluation for each comparator
-   * - dc
-     - 900 to 970 s
+   * - dac_edges
+     - 148 to 167 s
      - 4
-     - whole modulator, 1.66 us from a supply ramp
+     - three wire loads behind a decoder flip-flop
+   * - dac_static, dac_mismatch
+     - a few seconds
+     - 4, and 30 samples
+     - DVDD ramp and DC operating points
+   * - dc
+     - 1091 to 1197 s
+     - 4
+     - whole modulator, 1.66 us from a supply ramp, gear
    * - sine
-     - 3294 s
+     - more than 3700 s
      - 1
-     - whole modulator, 5.625 us from the operating point
+     - whole modulator, 5.625 us from the operating point, gear
 
-The whole of CI took 3415 s (56.9 minutes) on a clean clone of commit
-d8feed2, against an aim of 30 minutes, with the sine bench on the
-critical path. Its runs add up to about 9200 s of CPU, so a machine of
-two cores needs about 80 minutes. The earlier decoder of 7 flip-flops
-and per-cell select drivers (738 transistors) took 4016 s in the CI run
-of 9adf044, with a sine record of 6.02 us from a supply ramp. The step
-cap of design note 3.11 adds about a quarter to the steps, a little more
-than note 2.7 saved. The aim needs the sine run near 25 minutes, which at the present
-cost of about 2.9 s of CPU a clock cycle means fewer transistors again or
-a shorter record.
+The runs add up to more than 180 minutes of CPU, the budget, and the
+sine bench, the longest, to more than 60 minutes, its limit, so the CPU
+budget is not met in this run. The whole CI run took more than 70 minutes
+on eight cores against an aim of 30, with the sine bench on the critical
+path. Gear costs 1.13 to 1.24 times the CPU of trap
+on the modulator decks (design note 3.16), and the perturbed sine copies
+took 3933 to 4066 s each with ten to eighteen simulations on the
+machine. On a machine of two cores the run takes about half of the sum
+in wall time, and never less than the sine bench.

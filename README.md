@@ -141,5 +141,7 @@ Every figure not yet met, and every part of the specification not yet
 built, is listed in `signoff/pending` with its reason. On the schematic,
 offset_sigma_3 and the project row dac_edge_charge are missed, and at the
 crossed corners ota1_cmfb_pm, ota1_swing_gain and dac_edge_charge miss
-their limits at 85 C and 1.08 V (design note 3.18). The loop model, the quantizer layout, the logic
+their limits at 85 C and 1.08 V (design note 3.18). CI runs past its CPU
+budget of 180 core-minutes and 60 for the sine bench, which takes more
+than 60 minutes of CPU under gear (design review, section 5). The loop model, the quantizer layout, the logic
 bench and flow of the decoder and the datasheet are not built yet.
