@@ -104,6 +104,18 @@ def write_case(name, case):
     return path
 
 
+def classify(log, bench, corner):
+    """Status and detail of one run from the log of signoff sim."""
+    stops = re.findall(r"(timestep too small[^\n]*)", log, re.IGNORECASE)
+    if stops:
+        return "FAILED", stops[0]
+    figures = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", log, re.MULTILINE)
+    if not figures or not re.search(r"\w+=\S", figures.group(1)) or "ngspice:" in figures.group(1):
+        return "FAILED", figures.group(1) if figures else "no figures"
+    missed = re.findall(r"^row (\S+), missed", log, re.MULTILINE)
+    return "ran through", figures.group(1) + "".join(f"; {row} missed" for row in missed)
+
+
 def simulate(job):
     label, config, bench, corner = job
     out = os.path.join(OUT, "runs", label)
@@ -111,14 +123,10 @@ def simulate(job):
     result = subprocess.run(command, capture_output=True, text=True)
     log = result.stdout + result.stderr
     write(os.path.join(OUT, "logs", f"{label}.log"), log)
-    figures = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", log, re.MULTILINE)
-    if figures:
-        missed = re.findall(r"^row (\S+), missed", log, re.MULTILINE)
-        detail = figures.group(1) + "".join(f"; {row} missed" for row in missed)
-        return label, "ran through", detail
-    stops = re.findall(r"(timestep too small[^\n]*)", log, re.IGNORECASE)
-    reason = stops[0] if stops else f"exit {result.returncode}, no figures"
-    return label, "FAILED", reason
+    status, detail = classify(log, bench, corner)
+    if status == "FAILED" and detail == "no figures":
+        detail = f"exit {result.returncode}, no figures"
+    return label, status, detail
 
 
 def run_jobs(jobs, workers):

@@ -608,3 +608,45 @@ failed, the cause and the fix. Figures name the run that gave them.
    products are about 0.8 of typical and the loop delay is longest, was
    started and stopped unfinished to free the machine, so the INT2 peak
    at that crossing is not known.
+
+3.19 Split-tail comparator and OTA1 mend held back
+   A fourth comparator attempt, the OTA1 mend for 85 C and 1.08 V, and
+   the drawn quantizer were built on the revisions 5901801 and 09b0619,
+   which are not the released netlists. On the schematic of 5901801 the
+   comparator gave offset
+   sigmas of 3.20, 3.04 and 3.85 mV over 30 samples at typ and threshold
+   settling of 1.21 to 2.06 ns over the corners. OTA1 with wider output
+   devices and 150 fF CMFB sense capacitors held every OTA row at the
+   four locked and the four crossed corners, with a least swing gain of
+   47.0 dB (ff_85C_1v08) and a CMFB margin of 57.5 degrees
+   (ss_bcs_85C_1v08). The quantizer drawn from the kit's PCells passed
+   DRC and LVS, and its planted fault of two crossed ladder taps was
+   caught by LVS. The dc deck of 5901801 ran through at the four corners
+   (0.52 to 0.65 % of full scale, 3.80 mW at typ).
+
+   A clean-clone ``.ci/run`` of 09b0619 was GREEN in 5107 s, with
+   sndr_transistor 68.92 dB, INT2 276 mV and INT1 193 mV a side at typ,
+   dc_error 0.52 to 0.65 %, threshold_settling at most 2.06 ns and the
+   drawn quantizer signed off (SIGNOFF PASS of signoff/quantizer.toml),
+   for about 244 core-minutes of ngspice sampled from the process table.
+
+   Those netlists were not released, because the sine deck stopped with
+   a time step too small on three netlists in a row: at 3.56 us at typ
+   with the new comparator alone, at 1.13 us at typ with the OTA1 mend
+   as well, and, once each package pin had 0.5 pF ahead of its bond wire
+   (which carried the second case through), at 1.26 us in the copy with
+   a 45 % clock duty. The dc copy with the clock 1 ps late stopped at
+   1.64 us at ff_m20C_1v32. Each stop names the bond wire node AVDDW,
+   which is among the first nodes of the matrix, so the name marks the
+   first node that failed its convergence test, not the cause. The
+   released comparator and OTA1 stand until a deck setting runs through
+   every perturbed copy with the new netlists. Copies with ngspice's
+   SPARSE solver in place of KLU were started on 09b0619 to test the
+   solver's fixed pivot order as the cause, because the extracted
+   quantizer's operating point had failed under KLU and passed under
+   SPARSE.
+
+   The perturbed-run summary of ``make perturbed`` listed the late-clock
+   stop as run through, because signoff prints such a stop on the line
+   where the figures would be. The summary now fails any run whose
+   figure line holds no figures or an ngspice message.

@@ -51,3 +51,31 @@ def test_range_case_sets_amplitude_and_record(project):
     assert ".param ain = 0.125297" in deck
     assert "'10 / 768 * 200e6'" in deck and "4.04u" in deck
     assert "sine --count 768 --bin 10" in config
+
+
+# ---- Run classification ------------------------------------------------
+STOP = ('dc ff_m20C_1v32: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.64e-06, '
+        'timestep = 1.25e-22: trouble with node "avddw"\n'
+        'row dc_error, not measured: 1 of 1 runs gave no value\n')
+
+
+def test_classify_reads_figures():
+    log = "dc typ: power_mw=3.79, error_pct=0.52\nrow power, met on the schematic\n"
+    assert studies.classify(log, "dc", "typ") == ("ran through", "power_mw=3.79, error_pct=0.52")
+
+
+def test_classify_lists_missed_rows():
+    log = "sine typ: sndr_db=60.1\nrow sndr_transistor, missed on the schematic\n"
+    status, detail = studies.classify(log, "sine", "typ")
+    assert status == "ran through" and detail.endswith("; sndr_transistor missed")
+
+
+def test_classify_fails_a_stop_on_the_figure_line():
+    status, detail = studies.classify(STOP, "dc", "ff_m20C_1v32")
+    assert status == "FAILED" and "Timestep too small" in detail
+
+
+@pytest.mark.parametrize("log", ["", "dc typ: \n", "dc typ: ngspice: Error: RHS invalid\n",
+                                 "sine typ: sndr_db=60\n"])
+def test_classify_fails_without_figures(log):
+    assert studies.classify(log, "dc", "typ")[0] == "FAILED"
