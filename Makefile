@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup decoder test signoff sweep perturbed range crossed pending clean
+.PHONY: all setup decoder flow test signoff sweep perturbed range crossed pending clean
 
 all: decoder
 
@@ -25,6 +25,10 @@ decoder: build/decoder/decoder.spice
 build/decoder/decoder.spice: rtl/decoder.sv rtl/synth.tcl
 	@mkdir -p build/decoder
 	yosys -q -l build/decoder/synth.log -c rtl/synth.tcl
+
+# ---- Decoder layout through ORFS ------------------------------------
+flow: decoder
+	$(PYTHON) -m ctdsm.flow
 
 # ---- Tests and sign-off ----------------------------------------------
 test: setup decoder
