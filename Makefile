@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup decoder test signoff sweep perturbed range crossed pending clean
+.PHONY: all setup decoder logic test signoff sweep perturbed range crossed pending clean
 
 all: decoder
 
@@ -15,7 +15,7 @@ setup: build/.setup
 build/.setup: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in signoff ngspice yosys; do \
+	@for tool in signoff ngspice yosys iverilog vvp; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@touch $@
 
@@ -25,6 +25,10 @@ decoder: build/decoder/decoder.spice
 build/decoder/decoder.spice: rtl/decoder.sv rtl/synth.tcl
 	@mkdir -p build/decoder
 	yosys -q -l build/decoder/synth.log -c rtl/synth.tcl
+
+# ---- Decoder logic bench ---------------------------------------------
+logic:
+	rtl/decoder_tb.sh
 
 # ---- Tests and sign-off ----------------------------------------------
 test: setup decoder
