@@ -650,3 +650,33 @@ failed, the cause and the fix. Figures name the run that gave them.
    stop as run through, because signoff prints such a stop on the line
    where the figures would be. The summary now fails any run whose
    figure line holds no figures or an ngspice message.
+
+4 Decoder logic
+---------------
+
+4.1 Logic bench
+   The testbench compares every output of the decoder with a reference
+   model on each falling clock edge, half a period from the registers.
+   The model takes the code as the count of comparators that are high and
+   holds code 3 under reset. Its stimulus covers four edges in reset, the
+   eight comparator patterns, 4000 random patterns from a fixed seed and
+   a second reset asserted between clock edges. In ``signoff sim`` it gave
+   4020 checks with no failure and no unknown output bit. The planted
+   pointer fault, which moves the live selects of every comparator one
+   line up, failed all 4020 checks in signoff's fault run.
+
+4.2 Decoder through the OpenROAD flow
+   Timing-driven global placement removed the nine hand-placed
+   ``sg13g2_buf_4`` line drivers with a clean exit, as a run without the
+   dont_touch hook showed. The hook now marks them before global
+   placement, and the flow bench fails unless the routed netlist holds
+   the flip-flop and line-driver counts of the project netlist. A die of
+   100 x 100 um failed the power rings (PDN-0351), and the die is now
+   120 x 120 um. In ``signoff sim`` on 73454b6 the worst setup slack was
+   3.011 ns (slow library) and the worst hold slack 1.010 ns (fast
+   library), with a 5 % derate and no routing violation, in 99 s of wall
+   time and about 123 s of CPU time. The flow still synthesises the
+   decoder itself. Its netlist holds 40 ``sg13g2_buf_1`` port buffers and
+   mux2, xor2 and and2 cells that ``rtl/synth.tcl`` does not use, so the
+   routed circuit is not yet the gate netlist of the transistor benches.
+   This stands in ``signoff/pending``.

@@ -66,11 +66,11 @@ configuration follow the locked rows.
 | ota2_cmfb_pm | ≥ 55 deg | 69.5 | 71.0 | 68.1 | 68.4 | ota2 | met |
 | bias_startup | ≤ 2 us | 0.042 | 0.049 | 0.074 | 0.043 | startup | met |
 | power | ≤ 6 mW | 3.71 | | | | dc | met |
-| decoder_bench | ≤ 0 | | | | | logic | not built, pending |
-| decoder_reset | ≤ 0 | | | | | logic | not built, pending |
-| decoder_setup_slack | ≥ 0 ns | | | | | flow | not built, pending |
-| decoder_hold_slack | ≥ 0 ns | | | | | flow | not built, pending |
-| decoder_route_violations | ≤ 0 | | | | | flow | not built, pending |
+| decoder_bench | ≤ 0 | 0 (4020 checks) | | | | logic | signoff sim on 2c2df84, met |
+| decoder_reset | ≤ 0 | 0 | | | | logic | signoff sim on 2c2df84, met |
+| decoder_setup_slack | ≥ 0 ns | 3.011 (slow library, 5 % derate) | | | | flow | signoff sim on 73454b6, met |
+| decoder_hold_slack | ≥ 0 ns | 1.010 (fast library, 5 % derate) | | | | flow | signoff sim on 73454b6, met |
+| decoder_route_violations | ≤ 0 | 0 | | | | flow | signoff sim on 73454b6, met |
 | ota1_swing_gain | ≥ 45 dB | 54.7 | 56.2 | 46.5 | 59.6 | ota1_swing | met |
 | ota2_swing_gain | ≥ 45 dB | 53.1 | 53.5 | 44.9 | 57.7 | ota2_swing | 54.16, 54.71, 47.86 and 58.01 dB after design note 2.8 (signoff sim on 43b8331), met |
 | matrix_tau | ≤ 0.35 ns | 0.244 | 0.339 | 0.292 | 0.217 | matrix | met |
@@ -112,12 +112,16 @@ notes.
 | `make perturbed` | the dc and sine decks with the clock, supply, tone phase and step cap perturbed |
 | `make range` | shortened sine decks at ss_85C_1v08 for the integrator peaks against amplitude and frequency |
 | `make crossed` | each block's shortest bench at the crossed corners of `signoff/studies/crossed.toml`, and the sine deck at ss_bcs_85C_1v08 |
+| `make logic` | the decoder testbench in Icarus, as the logic bench runs it |
+| `make flow` | the decoder through the stock OpenROAD flow, as the flow bench runs it |
 | `make pending` | the open items |
 
 The project needs these tools on the machine: `signoff`, the sign-off
 command that judges every row of the specification, ngspice 45 with the
-OSDI models of the kit, Yosys with read_slang, the IHP SG13G2 kit under
-`$PDK_ROOT`, and Python 3. The Makefile installs numpy, scipy, matplotlib
+OSDI models of the kit, Yosys with read_slang, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
+`$PDK_ROOT`, and Python 3. `.ci/run` installs Icarus Verilog from
+Debian where it is missing. The Makefile installs numpy, scipy, matplotlib
 and pytest from PyPI. Only a run whose last line reads `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
@@ -129,6 +133,8 @@ The design is kept as follows.
 |---|---|
 | `spice/` | one hand-written subcircuit a block: bias, ota1, ota2, loop_filter, dac, comparator, ladder, matrix, quantizer, clock_buffer, and the top level ctdsm |
 | `rtl/decoder.sv`, `rtl/synth.tcl` | compensation decoder and its Yosys mapping onto sg13g2_stdcell (`make decoder` writes `build/decoder/decoder.spice`) |
+| `rtl/decoder_tb.sv`, `rtl/decoder_tb.sh` | self-checking decoder testbench with its reset test |
+| `rtl/flow/` | ORFS configuration, constraints and slack report of the decoder (`ctdsm/flow.py` runs them into `build/flow`) |
 | `benches/` | ngspice decks, one a bench, and the supply, reference and clock fixture of the modulator decks |
 | `ctdsm/` | measurement code of the benches (`python3 -m ctdsm.post`), the behavioural loop, the coefficient sweep and the studies |
 | `signoff/` | sign-off configuration, the locked limits, the pending list, and under `studies/` the crossed corners |
@@ -143,5 +149,7 @@ offset_sigma_3 and the project row dac_edge_charge are missed, and at the
 crossed corners ota1_cmfb_pm, ota1_swing_gain and dac_edge_charge miss
 their limits at 85 C and 1.08 V (design note 3.18). CI runs past its CPU
 budget of 180 core-minutes and 60 for the sine bench, which takes more
-than 60 minutes of CPU under gear (design review, section 5). The loop model, the quantizer layout, the logic
-bench and flow of the decoder and the datasheet are not built yet.
+than 60 minutes of CPU under gear (design review, section 5). The loop model, the quantizer layout and the datasheet are not built
+yet. The decoder's routed netlist comes from the flow's own synthesis
+and is not yet the gate netlist that the transistor benches simulate
+(design note 4.2).
