@@ -16,6 +16,9 @@ LOGS = WORK / "logs" / "ihp-sg13g2" / "decoder" / "base"
 NETLIST = ROOT / "build" / "decoder" / "decoder.spice"
 
 CORNERS = ("slow", "fast")
+
+# OpenSTA reports an unconstrained corner as a slack of about 1e30 ns.
+UNCONSTRAINED_NS = 1e6
 KEPT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_buf_4")
 
 # Clock tree synthesis adds its own buffers of the same cell under these
@@ -38,6 +41,8 @@ def parse_slacks(text):
             raise FlowError(f"unparsed slack {value!r} at {corner} {check}")
         if not math.isfinite(slacks[(corner, check)]):
             raise FlowError(f"no finite slack at {corner} {check}")
+        if abs(slacks[(corner, check)]) >= UNCONSTRAINED_NS:
+            raise FlowError(f"no constrained path at {corner} {check}")
     missing = [f"{corner} {check}" for corner in CORNERS
                for check in ("setup", "hold") if (corner, check) not in slacks]
     if missing:

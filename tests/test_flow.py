@@ -32,7 +32,8 @@ def test_negative_hold_is_worst():
 
 @pytest.mark.parametrize("text", ["", TIMING.replace("slack fast hold  -0.0400\n", ""),
                                   TIMING.replace("0.9612", "nan?"),
-                                  TIMING.replace("0.9612", "nan")])
+                                  TIMING.replace("0.9612", "nan"),
+                                  TIMING.replace("0.9612", "1000000000000000019884624838656.0000")])
 def test_missing_or_garbled_slack_fails(text):
     with pytest.raises(flow.FlowError):
         flow.parse_slacks(text)

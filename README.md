@@ -38,10 +38,12 @@ one run of `.ci/run` on a clean clone of commit d8feed2, before the
 OTA2, bias, DAC, clock buffer and package changes of this revision. The
 rows changed since then name the bench run of this revision that gave
 their figures, and the design notes give the others (notes 2.8 and 2.11
-to 2.14, 3.14 to 3.18). Every figure comes from the schematic with
-estimated wire loads.
-Nothing is drawn or extracted yet, and no figure comes from the loop
-model yet. The whole modulator runs on transistors at every corner in
+to 2.14, 3.14 to 3.18). Every analog figure comes from the schematic
+with estimated wire loads. The decoder's bench figures come from its
+RTL with the kit's cell models in Icarus, and its slack and routing
+figures from the decoder routed by the OpenROAD flow, with the wire
+parasitics that the flow extracts. No analog block is drawn or
+extracted yet, and no figure comes from the loop model yet. The whole modulator runs on transistors at every corner in
 the DC bench and at the typical corner in the sine bench, behind a
 package model of its supplies. The rows of the project's own
 configuration follow the locked rows.
@@ -149,7 +151,8 @@ offset_sigma_3 and the project row dac_edge_charge are missed, and at the
 crossed corners ota1_cmfb_pm, ota1_swing_gain and dac_edge_charge miss
 their limits at 85 C and 1.08 V (design note 3.18). CI runs past its CPU
 budget of 180 core-minutes and 60 for the sine bench, which takes more
-than 60 minutes of CPU under gear (design review, section 5). The loop model, the quantizer layout and the datasheet are not built
-yet. The decoder's routed netlist comes from the flow's own synthesis
+than 60 minutes of CPU under gear (design review, section 5). The
+flow bench adds about 2 minutes of CPU. The loop model, the quantizer
+layout and the datasheet are not built yet. The decoder's routed netlist comes from the flow's own synthesis
 and is not yet the gate netlist that the transistor benches simulate
 (design note 4.2).
