@@ -15,15 +15,14 @@ RINP    INPS  VINP 50
 VINN    INNS  0 0.475
 RINN    INNS  VINN 50
 
-* The step is capped at 100 ps, a fiftieth of the clock period. Longer
+* The step is capped at 50 ps, a hundredth of the clock period. Longer
 * steps let a Newton iteration run away through a deciding comparator
 * into NaN, and the run then stops with a time step too small (design
-* note 3.11). Gear damps the ringing of the package inductance, which
-* trap keeps, and ran through every perturbed copy (design note 3.13).
+* notes 3.11 and 3.20). Gear damps the ringing of the package inductance.
 .options method=gear reltol=1e-3 itl4=100 rshunt=1e12 abstol=1e-10 klu
 .save v(clk) v(rst_n) v(dout1) v(dout0) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.ibota1)
 + v(avdds) v(dvdds) v(xdut.avdd) v(xdut.dvdd) i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vvcm)
-.tran 0.5n 1.66u 0 100p
+.tran 0.5n 1.66u 0 50p
 
 .control
 run

@@ -9,14 +9,20 @@ VAVDD   AVDDS 0 pwl(0 {supply_start*vdd}  100n {vdd})
 VDVDD   DVDDS 0 pwl(0 {supply_start*dvdd} 100n {dvdd})
 
 * package, one bond wire and its pad a pin
+* Each pad carries its 0.5 pF to the substrate, which also gives the
+* node between a bond wire and its pad a capacitance of its own.
 LAVDD   AVDDS AVDDW 2n
 RAVDD   AVDDW AVDD  0.15
+CAVDD   AVDDW 0     0.5p
 LAVSS   0     AVSSW 2n
 RAVSS   AVSSW AVSS  0.15
+CAVSS   AVSSW 0     0.5p
 LDVDD   DVDDS DVDDW 2n
 RDVDD   DVDDW DVDD  0.15
+CDVDD   DVDDW 0     0.5p
 LDVSS   0     DVSSW 2n
 RDVSS   DVSSW DVSS  0.15
+CDVSS   DVSSW 0     0.5p
 
 * bench references through their source impedance
 VREFP   REFPS 0 0.85

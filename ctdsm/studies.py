@@ -14,28 +14,44 @@ OUT     = "build/studies"
 
 # ---- Perturbations of the modulator decks ------------------------------
 # Each case edits the deck or the fixture text and runs the listed benches
-# at the listed corners. The supply cases stay inside 1.08 to 1.32 V.
+# at the listed corners. The sine copies are cut to 32 + 512 codes with
+# the tone on bin 3, and each runs at every locked corner as committed and
+# with three small changes that send the simulation down another path.
+LOCKED_CORNERS = ["typ", "ss_m20C_1v08", "ss_85C_1v08", "ff_m20C_1v32"]
+
+SHORT_SINE = {"deck": [("'5 / 1088 * 200e6'", "'3 / 512 * 200e6'"),
+                       (" 5.625u 0 50p\n", " 2.745u 0 50p\n")],
+              "post": [('post = "python3 -m ctdsm.post sine"',
+                        'post = "python3 -m ctdsm.post sine --count 512 --bin 3"')]}
+
+DUTY45      = [("2.45n 5n)", "2.2n 5n)")]
+LATE_CLOCK  = [("pulse(0 {dvdd} 2.5n ", "pulse(0 {dvdd} 2.501n ")]
+PHASE60     = [("{ain}  {fin})", "{ain}  {fin} 0 0 60)"),
+               ("{-ain} {fin})", "{-ain} {fin} 0 0 60)")]
+TONE_UP     = [(".param ain = 0.176777\n", ".param ain = 0.1767771\n")]
+INPUT_UP    = [("INPS  0 0.725\n", "INPS  0 0.7250001\n")]
+SUPPLY_HIGH = [("{supply_start*vdd}", "{supply_start*(vdd+0.04)}"),
+               ("{supply_start*dvdd}", "{supply_start*(dvdd+0.04)}"),
+               ("100n {vdd})", "100n {vdd+0.04})"),
+               ("100n {dvdd})", "100n {dvdd+0.04})")]
+
+
+def short_sine(fixture=(), deck=()):
+    return {"runs": [("sine", corner) for corner in LOCKED_CORNERS],
+            "fixture": list(fixture),
+            "deck": SHORT_SINE["deck"] + list(deck),
+            "post": SHORT_SINE["post"]}
+
+
 PERTURBED = {
-    "duty45":      {"runs": [("sine", "typ"), ("dc", "typ")],
-                    "fixture": [("2.45n 5n)", "2.2n 5n)")]},
-    "supply_low":  {"runs": [("sine", "typ")],
-                    "fixture": [("{supply_start*vdd}", "{supply_start*(vdd-0.04)}"),
-                                ("{supply_start*dvdd}", "{supply_start*(dvdd-0.04)}"),
-                                ("100n {vdd})", "100n {vdd-0.04})"),
-                                ("100n {dvdd})", "100n {dvdd-0.04})")]},
-    "supply_high": {"runs": [("dc", "ss_m20C_1v08")],
-                    "fixture": [("{supply_start*vdd}", "{supply_start*(vdd+0.04)}"),
-                                ("{supply_start*dvdd}", "{supply_start*(dvdd+0.04)}"),
-                                ("100n {vdd})", "100n {vdd+0.04})"),
-                                ("100n {dvdd})", "100n {dvdd+0.04})")]},
-    "phase60":     {"runs": [("sine", "typ")],
-                    "deck": [("{ain}  {fin})", "{ain}  {fin} 0 0 60)"),
-                             ("{-ain} {fin})", "{-ain} {fin} 0 0 60)")]},
-    "step80":      {"runs": [("sine", "typ"), ("dc", "ss_85C_1v08")],
-                    "deck": [(" 0 100p\n", " 0 80p\n")]},
-    "late_clock":  {"runs": [("dc", "ff_m20C_1v32")],
-                    "fixture": [("pulse(0 {dvdd} 2.5n ", "pulse(0 {dvdd} 2.501n ")],
-                    "deck": [("INPS  0 0.725\n", "INPS  0 0.7250001\n")]},
+    "short":            short_sine(),
+    "short_duty45":     short_sine(fixture=DUTY45),
+    "short_late_clock": short_sine(fixture=LATE_CLOCK, deck=TONE_UP),
+    "short_phase60":    short_sine(deck=PHASE60),
+    "dc_late_clock":    {"runs": [("dc", corner) for corner in LOCKED_CORNERS],
+                         "fixture": LATE_CLOCK, "deck": INPUT_UP},
+    "dc_duty45":        {"runs": [("dc", "typ")], "fixture": DUTY45},
+    "dc_supply_high":   {"runs": [("dc", "ss_m20C_1v08")], "fixture": SUPPLY_HIGH},
 }
 
 # ---- Input range: integrator peaks on shorter sine records ----------------
@@ -46,7 +62,7 @@ RANGE_CORNER = "ss_85C_1v08"
 RANGE = {f"range_{name}": {"runs": [("sine", RANGE_CORNER)],
                            "deck": [(".param ain = 0.176777", f".param ain = {0.25 * 10 ** (dbfs / 20):.6f}"),
                                     ("'5 / 1088 * 200e6'", f"'{signal_bin} / 768 * 200e6'"),
-                                    (" 5.625u 0 100p", " 4.04u 0 100p")],
+                                    (" 5.625u 0 50p", " 4.04u 0 50p")],
                            "post": [('post = "python3 -m ctdsm.post sine"',
                                      f'post = "python3 -m ctdsm.post sine --count 768 --bin {signal_bin}"')]}
          for name, dbfs, signal_bin in (("m1dB_bin3", -1, 3), ("m1dB_bin10", -1, 10),
@@ -89,15 +105,20 @@ def write_case(name, case):
     fixture = edit(read("benches/modulator_fixture.spice"), case.get("fixture", []), f"{name} fixture")
     write(os.path.join(folder, "modulator_fixture.spice"), fixture)
     config = read(CONFIG)
+    used = set()
     for bench in sorted({bench for bench, _ in case["runs"]}):
         deck = read(f"benches/{bench}.sp")
         deck = edit(deck, [("$ROOT/benches/modulator_fixture.spice",
                             f"$ROOT/{folder}/modulator_fixture.spice")], f"{name} {bench}")
         changes = [change for change in case.get("deck", []) if change[0] in deck]
+        used.update(old for old, _ in changes)
         deck = edit(deck, changes, f"{name} {bench}")
         write(os.path.join(folder, f"{bench}.sp"), deck)
         config = edit(config, [(f'deck = "benches/{bench}.sp"', f'deck = "{folder}/{bench}.sp"')],
                       f"{name} config")
+    unused = [old.strip() for old, _ in case.get("deck", []) if old not in used]
+    if unused:
+        raise StudyError(f"{name}: '{unused[0]}' found in no deck")
     config = edit(config, case.get("post", []), f"{name} config")
     path = os.path.join(folder, "ctdsm.toml")
     write(path, config)
@@ -117,22 +138,28 @@ def classify(log, bench, corner):
 
 
 def simulate(job):
+    """One signoff sim run, with the CPU time of it and its simulators."""
     label, config, bench, corner = job
     out = os.path.join(OUT, "runs", label)
+    logs = os.path.join(OUT, "logs")
+    os.makedirs(logs, exist_ok=True)
     command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", out]
-    result = subprocess.run(command, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    write(os.path.join(OUT, "logs", f"{label}.log"), log)
+    with open(os.path.join(logs, f"{label}.log"), "w+") as log_file:
+        process = subprocess.Popen(command, stdout=log_file, stderr=subprocess.STDOUT)
+        _, code, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(code)
+        log_file.seek(0)
+        log = log_file.read()
     status, detail = classify(log, bench, corner)
     if status == "FAILED" and detail == "no figures":
-        detail = f"exit {result.returncode}, no figures"
-    return label, status, detail
+        detail = f"exit {process.returncode}, no figures"
+    return label, status, detail, usage.ru_utime + usage.ru_stime
 
 
 def run_jobs(jobs, workers):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(simulate, jobs))
-    lines = [f"{label:34s} {status:12s} {detail}" for label, status, detail in results]
+    lines = [f"{label:34s} {status:12s} {cpu:7.0f} s  {detail}" for label, status, detail, cpu in results]
     return results, lines
 
 
@@ -170,7 +197,7 @@ def main(argv=None):
     name = args.study if not args.only else f"{args.study}-only"
     write(os.path.join(OUT, f"{name}.txt"), "\n".join(lines) + "\n")
     print("\n".join(lines))
-    failed = sum(status != "ran through" for _, status, _ in results)
+    failed = sum(status != "ran through" for _, status, _, _ in results)
     print(f"{len(results) - failed} ran through, {failed} failed")
     return 1 if failed else 0
 

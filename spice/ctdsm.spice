@@ -31,10 +31,10 @@ XDEC   CLKB RST_N COMP0 COMP1 COMP2
 * package resonance near 400 MHz, the second clock harmonic, is damped.
 XCAV1  AVDD  AVSS cap_cmim w=115e-6 l=115e-6              $ 20 pF, comparator and OTA current pulses
 XCAV2  AVDDD AVSS cap_cmim w=115e-6 l=115e-6              $ 20 pF, damped half
-XRAV   AVDD  AVDDD AVSS rppd w=80e-6 l=1.2e-6             $ 11 ohm
+XRAV   AVDD  AVDDD AVSS rppd w=80e-6 l=3.1e-6             $ 11 ohm at typ
 XCDV1  DVDD  DVSS cap_cmim w=115e-6 l=115e-6              $ 20 pF, about 2 pC a clock cycle for decoder and DAC drivers
 XCDV2  DVDDD DVSS cap_cmim w=115e-6 l=115e-6              $ 20 pF, damped half
-XRDV   DVDD  DVDDD DVSS rppd w=80e-6 l=1.2e-6             $ 11 ohm
+XRDV   DVDD  DVDDD DVSS rppd w=80e-6 l=3.1e-6             $ 11 ohm at typ
 
 * estimated wire loads
 CW_S1P   S1P   AVSS 15f

@@ -39,9 +39,26 @@ def test_every_case_writes(project):
 
 
 def test_duty_case_shortens_the_clock_high_time(project):
-    studies.write_case("duty45", studies.PERTURBED["duty45"])
-    fixture = (project / "build/studies/decks/duty45/modulator_fixture.spice").read_text()
+    studies.write_case("short_duty45", studies.PERTURBED["short_duty45"])
+    fixture = (project / "build/studies/decks/short_duty45/modulator_fixture.spice").read_text()
     assert "50p 50p 2.2n 5n)" in fixture and "2.45n" not in fixture
+
+
+def test_short_sine_cuts_the_record(project):
+    name = "short_late_clock"
+    config = (project / studies.write_case(name, studies.PERTURBED[name])).read_text()
+    deck = (project / f"build/studies/decks/{name}/sine.sp").read_text()
+    fixture = (project / f"build/studies/decks/{name}/modulator_fixture.spice").read_text()
+    assert "'3 / 512 * 200e6'" in deck and ".tran 0.5n 2.745u 0 50p" in deck
+    assert ".param ain = 0.1767771" in deck and "2.501n" in fixture
+    assert "sine --count 512 --bin 3" in config
+    assert {corner for _, corner in studies.PERTURBED[name]["runs"]} == set(studies.LOCKED_CORNERS)
+
+
+def test_deck_change_found_nowhere_fails(project):
+    case = {"runs": [("dc", "typ")], "deck": [("no such line", "x")]}
+    with pytest.raises(studies.StudyError):
+        studies.write_case("broken", case)
 
 
 def test_range_case_sets_amplitude_and_record(project):
@@ -79,3 +96,19 @@ def test_classify_fails_a_stop_on_the_figure_line():
                                  "sine typ: sndr_db=60\n"])
 def test_classify_fails_without_figures(log):
     assert studies.classify(log, "dc", "typ")[0] == "FAILED"
+
+
+def test_simulate_times_the_run(project, monkeypatch):
+    fake = project / "bin" / "signoff"
+    fake.parent.mkdir()
+    fake.write_text("#!/usr/bin/env python3\n"
+                    "import time\n"
+                    "end = time.process_time() + 0.3\n"
+                    "while time.process_time() < end:\n"
+                    "    pass\n"
+                    "print('dc typ: power_mw=3.79, error_pct=0.52')\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    label, status, detail, cpu = studies.simulate(("case-dc-typ", "x.toml", "dc", "typ"))
+    assert (status, detail) == ("ran through", "power_mw=3.79, error_pct=0.52")
+    assert 0.25 < cpu < 3
