@@ -22,21 +22,21 @@ XMNR   RT    NB    AVSS  AVSS  sg13_lv_nmos w=4u     l=0.5u  ng=2  as=1.36p   ad
 XMT    TAIL  NB    AVSS  AVSS  sg13_lv_nmos w=52u    l=0.5u  ng=26 as=9.52p   ad=8.84p   ps=65.52u  pd=60.84u  ; 13 x MNB, 235 uA
 XM1    X1    INP   TAIL  AVSS  sg13_lv_nmos w=36u    l=0.5u  ng=12 as=7.14p   ad=6.12p   ps=46.76u  pd=40.08u  ; gm/Id 15 for 1.75 mS, L 0.5 um for low VT at 0.6 V
 XM2    X2    INN   TAIL  AVSS  sg13_lv_nmos w=36u    l=0.5u  ng=12 as=7.14p   ad=6.12p   ps=46.76u  pd=40.08u  ; matches M1
-XM3A   X1    PR    AVDD  AVDD  sg13_lv_pmos w=64u    l=1u    ng=32 as=11.56p  ad=10.88p  ps=79.56u  pd=74.88u  ; fixed 3/5 of the load, long for low flicker noise
-XM4A   X2    PR    AVDD  AVDD  sg13_lv_pmos w=64u    l=1u    ng=32 as=11.56p  ad=10.88p  ps=79.56u  pd=74.88u  ; matches M3A
+XM3A   X1    PR    AVDD  AVDD  sg13_lv_pmos w=65.6u  l=1u    ng=32 as=11.849p ad=11.152p ps=81.26u  pd=76.48u  ; fixed 3/5 of the load, long for low flicker noise, holds M3B at half the CMFB tail
+XM4A   X2    PR    AVDD  AVDD  sg13_lv_pmos w=65.6u  l=1u    ng=32 as=11.849p ad=11.152p ps=81.26u  pd=76.48u  ; matches M3A
 XM3B   X1    CMC   AVDD  AVDD  sg13_lv_pmos w=10u    l=0.25u ng=4  as=2.55p   ad=1.7p    ps=17.04u  pd=11.36u  ; CMFB share, 37 uA, short so the CMC pole stays high
 XM4B   X2    CMC   AVDD  AVDD  sg13_lv_pmos w=10u    l=0.25u ng=4  as=2.55p   ad=1.7p    ps=17.04u  pd=11.36u  ; matches M3B
-XM3X   X1    X2    AVDD  AVDD  sg13_lv_pmos w=0.95u  l=0.18u       as=0.323p  ad=0.323p  ps=2.58u   pd=2.58u   ; cancels 2/3 of the conductance at X1, L as M5 to track it
-XM4X   X2    X1    AVDD  AVDD  sg13_lv_pmos w=0.95u  l=0.18u       as=0.323p  ad=0.323p  ps=2.58u   pd=2.58u   ; matches M3X
+XM3X   X1    X2    AVDD  AVDD  sg13_lv_pmos w=1.2u   l=0.18u       as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u   ; cancels 2/3 of the conductance at X1, L as M5, wide enough to hold its gm beside the wider M5
+XM4X   X2    X1    AVDD  AVDD  sg13_lv_pmos w=1.2u   l=0.18u       as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u   ; matches M3X
 
 * ---- Second stage and compensation -----------------------------------
-XM5    OUTP  X1    AVDD  AVDD  sg13_lv_pmos w=75u    l=0.18u ng=30 as=13.6p   ad=12.75p  ps=90.88u  pd=85.2u   ; 600 uA at gm/Id 9, short for the output pole
-XM6    OUTN  X2    AVDD  AVDD  sg13_lv_pmos w=75u    l=0.18u ng=30 as=13.6p   ad=12.75p  ps=90.88u  pd=85.2u   ; matches M5
+XM5    OUTP  X1    AVDD  AVDD  sg13_lv_pmos w=110u   l=0.18u ng=44 as=19.55p  ad=18.7p   ps=130.64u pd=124.96u ; 600 uA at gm/Id 11, wide for headroom at 0.9 V out, short for the output pole
+XM6    OUTN  X2    AVDD  AVDD  sg13_lv_pmos w=110u   l=0.18u ng=44 as=19.55p  ad=18.7p   ps=130.64u pd=124.96u ; matches M5
 XM7    OUTP  NO    AVSS  AVSS  sg13_lv_nmos w=56u    l=0.5u  ng=28 as=10.2p   ad=9.52p   ps=70.2u   pd=65.52u  ; 28 x MNO
 XM8    OUTN  NO    AVSS  AVSS  sg13_lv_nmos w=56u    l=0.5u  ng=28 as=10.2p   ad=9.52p   ps=70.2u   pd=65.52u  ; matches M7
-XRZP   X1    ZP    AVSS  rppd w=2e-6 l=4e-6                                                                       ; 550 ohm, about 3/gm of M5, zero above the crossing
+XRZP   X1    ZP    AVSS  rppd w=2e-6 l=4e-6                                                                       ; 550 ohm, about 3.6/gm of M5, zero above the crossing
 XRZN   X2    ZN    AVSS  rppd w=2e-6 l=4e-6                                                                       ; matches RZP
-XCCP   OUTP  ZP    cap_cmim w=13.7e-6 l=13.7e-6                                                                   ; 0.28 pF sets the 660 MHz loop crossing
+XCCP   OUTP  ZP    cap_cmim w=13.7e-6 l=13.7e-6                                                                   ; 0.28 pF sets the 650 MHz loop crossing
 XCCN   OUTN  ZN    cap_cmim w=13.7e-6 l=13.7e-6                                                                   ; matches CCP
 
 .ends ota1_amp
@@ -46,8 +46,8 @@ XCCN   OUTN  ZN    cap_cmim w=13.7e-6 l=13.7e-6                                 
 * ---- Output common-mode sense ----------------------------------------
 XRSP   OUTP  CMS   AVSS  rppd w=0.5e-6 l=97e-6                                                                    ; 50 k, light load on the output
 XRSN   OUTN  CMS   AVSS  rppd w=0.5e-6 l=97e-6                                                                    ; matches RSP
-XCSP   OUTP  CMS   cap_cmim w=8.2e-6 l=8.2e-6                                                                     ; 100 fF keeps the sense divider flat past the CM crossing
-XCSN   OUTN  CMS   cap_cmim w=8.2e-6 l=8.2e-6                                                                     ; matches CSP
+XCSP   OUTP  CMS   cap_cmim w=9.95e-6 l=9.95e-6                                                                   ; 150 fF keeps the sense divider flat past the CM crossing with bcs passives
+XCSN   OUTN  CMS   cap_cmim w=9.95e-6 l=9.95e-6                                                                   ; matches CSP
 
 * ---- Error amplifier -------------------------------------------------
 XMCT   CT    NB    AVSS  AVSS  sg13_lv_nmos w=16u    l=0.5u  ng=8  as=3.4p    ad=2.72p   ps=23.4u   pd=18.72u  ; 4 x MNB, 73 uA
