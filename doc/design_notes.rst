@@ -213,6 +213,39 @@ failed, the cause and the fix. Figures name the run that gave them.
    leaves -0.19 to +0.15 % over the four corners (row dac_gain_match in
    the dac_static bench).
 
+2.15 OTA1 gain and CMFB margin at 85 C and 1.08 V
+   At the crossed corners of note 3.18 OTA1 kept a least swing gain of
+   only 43.5 dB at ff_85C_1v08 and 44.0 dB at ss_bcs_85C_1v08, and a
+   CMFB margin of 54.1 degrees at ss_bcs_85C_1v08. As in OTA2 (note 2.8)
+   the output PMOS runs out of headroom at the top of the swing: at
+   ff_85C_1v08 with OUTN near 0.88 V, M6 had a Vds less Vdsat of -62 mV
+   and a gm/gds of 3.9. M5 and M6 went from 75 to 110 um and M3X and
+   M4X from 0.95 to 1.2 um, which holds their gm (72.2 against 73.1 uS at
+   typ) while X rises. M3A and M4A went from 64 to 65.6 um, so that M3B
+   stays at half the CMFB tail (37.1 uA at typ). M6 then keeps -36 mV
+   and a gm/gds of 5.5 there. The CMFB sense capacitors went from 100 to
+   150 fF, because with 100 fF the margin stays at 53.8 degrees at
+   ss_bcs_85C_1v08 even with the new devices.
+
+   ``signoff sim`` of the ota1 and ota1_swing benches on c06427b gave
+   the figures below at the four locked and the four crossed corners,
+   every OTA1 row met. The OTA1 supply power is unchanged (1.946 mW at
+   typ). This rebuilds the mend of note 3.19, whose netlists were lost,
+   and reproduces its recorded figures.
+
+   ================  ========  =======  ============  ==============
+   Corner            UGB, MHz  PM, deg  CMFB PM, deg  Swing gain, dB
+   ================  ========  =======  ============  ==============
+   typ               649.3     74.6     68.0          56.5
+   ss_m20C_1v08      464.7     76.9     69.9          58.6
+   ss_85C_1v08       483.3     78.1     67.3          49.7
+   ff_m20C_1v32      877.7     70.1     66.6          60.8
+   ss_m20C_1v32      572.0     78.3     69.5          65.8
+   ff_85C_1v08       732.1     71.6     66.5          47.0
+   ss_bcs_85C_1v08   613.1     72.3     57.5          48.4
+   ff_wcs_m20C_1v32  721.1     77.0     70.6          61.5
+   ================  ========  =======  ============  ==============
+
 3 Benches
 ---------
 
