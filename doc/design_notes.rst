@@ -615,23 +615,23 @@ failed, the cause and the fix. Figures name the run that gave them.
    1.32 V and -20 C). The run of 7d6c28d's netlists gave the figures
    below, and every bench ran through.
 
-   =====================  ============  ===========  ===============  ================
-   Row                    ss_m20C_1v32  ff_85C_1v08  ss_bcs_85C_1v08  ff_wcs_m20C_1v32
-   =====================  ============  ===========  ===============  ================
-   ota1_ugb, MHz          580.4         749.4        624.4            734.8
-   ota1_pm, deg           79.7          73.0         73.2             79.2
-   ota1_cmfb_pm, deg      67.8          64.3         **54.1**         69.1
-   ota2_ugb, MHz          352.8         458.2        392.7            424.5
-   ota2_pm, deg           78.0          73.0         73.8             77.3
-   ota2_cmfb_pm, deg      70.3          66.6         58.0             71.6
-   ota1_swing_gain, dB    63.8          **43.5**     **44.0**         60.4
-   ota2_swing_gain, dB    60.7          45.7         46.7             58.6
-   bias_startup, us       0.040         0.057        0.071            0.036
-   matrix_tau, ns         0.271         0.216        0.272            0.260
-   threshold_settling, ns 1.023         1.102        1.617            0.817
-   dac_edge_charge, fC    0.283         **1.120**    **0.599**        0.324
-   dac_gain_match, %      -0.054        -0.063       0.180            -0.195
-   =====================  ============  ===========  ===============  ================
+   ======================  ============  ===========  ===============  ================
+   Row                     ss_m20C_1v32  ff_85C_1v08  ss_bcs_85C_1v08  ff_wcs_m20C_1v32
+   ======================  ============  ===========  ===============  ================
+   ota1_ugb, MHz           580.4         749.4        624.4            734.8
+   ota1_pm, deg            79.7          73.0         73.2             79.2
+   ota1_cmfb_pm, deg       67.8          64.3         **54.1**         69.1
+   ota2_ugb, MHz           352.8         458.2        392.7            424.5
+   ota2_pm, deg            78.0          73.0         73.8             77.3
+   ota2_cmfb_pm, deg       70.3          66.6         58.0             71.6
+   ota1_swing_gain, dB     63.8          **43.5**     **44.0**         60.4
+   ota2_swing_gain, dB     60.7          45.7         46.7             58.6
+   bias_startup, us        0.040         0.057        0.071            0.036
+   matrix_tau, ns          0.271         0.216        0.272            0.260
+   threshold_settling, ns  1.023         1.102        1.617            0.817
+   dac_edge_charge, fC     0.283         **1.120**    **0.599**        0.324
+   dac_gain_match, %       -0.054        -0.063       0.180            -0.195
+   ======================  ============  ===========  ===============  ================
 
    Four figures miss three rows, all at 85 C and 1.08 V. OTA1 loses gain at the edge of its swing at 85 C, as OTA2
    did before note 2.8, and its CMFB margin falls with the low-resistance
