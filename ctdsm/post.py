@@ -156,9 +156,13 @@ def sine(args):
     band = int(BAND_HZ / CLOCK_HZ * args.count)
     show("sndr_db", measure.sndr_db(level(window), args.bin, band))
     inside = (data["time"] >= edges[args.skip]) & (data["time"] <= edges[args.skip + args.count - 1])
+    # the per-side peak holds the comparator kickback on the common mode
     for stage in ("int1", "int2"):
-        peak = max(np.max(np.abs(data[f"{stage}{side}"][inside] - VCM)) for side in "pn")
+        positive, negative = data[f"{stage}p"][inside], data[f"{stage}n"][inside]
+        peak = max(np.max(np.abs(positive - VCM)), np.max(np.abs(negative - VCM)))
         show(f"{stage}_peak_mv", peak * 1e3)
+        show(f"{stage}_half_diff_mv", np.max(np.abs(positive - negative)) / 2 * 1e3)
+        show(f"{stage}_cm_mv", np.max(np.abs((positive + negative) / 2 - VCM)) * 1e3)
 
 
 def edges(args):

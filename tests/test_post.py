@@ -196,7 +196,7 @@ def test_settle_without_clock_edges_fails(folder):
 
 # ---- Output codes ------------------------------------------------------
 
-def code_file(folder, name, codes, int2_amplitude=0.1, vdd=1.2):
+def code_file(folder, name, codes, int2_amplitude=0.1, vdd=1.2, int1_cm=0.0, int2_cm=0.0):
     period, step = 5e-9, 0.1e-9
     release = 2 * period + 1e-9
     t = np.arange(0, (len(codes) + 3) * period, step)
@@ -207,8 +207,8 @@ def code_file(folder, name, codes, int2_amplitude=0.1, vdd=1.2):
     value = np.where(t < 3.5 * period, 2, np.asarray(codes)[index])
     int2 = int2_amplitude * np.sin(2 * np.pi * t / (40 * period))
     write(folder, name, ["time", "clk", "rst_n", "dout1", "dout0", "int1p", "int1n", "int2p", "int2n"],
-          [t, clock, reset, vdd * (value >> 1 & 1), vdd * (value & 1), 0.6 - 0.5 * int2, 0.6 + 0.5 * int2,
-           0.6 + int2, 0.6 - int2])
+          [t, clock, reset, vdd * (value >> 1 & 1), vdd * (value & 1), 0.6 + int1_cm - 0.5 * int2,
+           0.6 + int1_cm + 0.5 * int2, 0.6 + int2_cm + int2, 0.6 + int2_cm - int2])
 
 
 @pytest.mark.parametrize("code, error", [(2.25, 0.0), (2.0, 25 / 3), (0.75, 50.0)])
@@ -245,6 +245,20 @@ def test_sine_figures(folder, capsys):
     assert got["sndr_db"] == pytest.approx(expected, abs=1e-3)
     assert got["int2_peak_mv"] == pytest.approx(150, rel=0.01)
     assert got["int1_peak_mv"] == pytest.approx(75, rel=0.01)
+
+
+def test_sine_separates_common_mode(folder, capsys):
+    n = 1088
+    codes = np.clip(np.round(1.5 + 1.49 * np.sin(2 * np.pi * 5 * np.arange(n + 80) / n)), 0, 3).astype(int)
+    code_file(folder, "sine.dat", codes, int2_amplitude=0.15, int1_cm=-0.01, int2_cm=0.03)
+    assert post.main(["sine", "--dvdd", "1.2", "--skip", "8", "--count", str(n)]) == 0
+    got = figures(capsys)
+    assert got["int2_peak_mv"] == pytest.approx(180, rel=0.01)
+    assert got["int2_half_diff_mv"] == pytest.approx(150, rel=0.01)
+    assert got["int2_cm_mv"] == pytest.approx(30, rel=0.01)
+    assert got["int1_peak_mv"] == pytest.approx(85, rel=0.01)
+    assert got["int1_half_diff_mv"] == pytest.approx(75, rel=0.01)
+    assert got["int1_cm_mv"] == pytest.approx(10, rel=0.01)
 
 
 # ---- DAC edges ---------------------------------------------------------
