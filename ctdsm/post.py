@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from ctdsm import measure
+from ctdsm import loop, measure
 from ctdsm.measure import MeasureError
 
 CLOCK_HZ   = 200e6
@@ -148,6 +148,19 @@ def dc(args):
     show("error_pct", abs(measured - args.input) / FULL_SCALE * 100)
 
 
+def loop_codes(cycles, first_sample, tone_hz, amplitude_dbfs, phase_deg, substeps=32):
+    """Codes of the behavioural loop for the bench's tone, from its first sample on.
+
+    first_sample is the time in s at which the comparators decide the first
+    code, and the tone is sin(2 pi f t + phase) in bench time.
+    """
+    amplitude = loop.FULL_SCALE_LSB * 10 ** (amplitude_dbfs / 20)
+    t = first_sample + (np.arange(cycles * substeps) + 0.5) / substeps / CLOCK_HZ
+    u = amplitude * np.sin(2 * np.pi * tone_hz * t + np.radians(phase_deg))
+    codes, _ = loop.run(loop.Loop(), u, substeps)
+    return codes
+
+
 def sine(args):
     data, edges, codes = read_codes("sine.dat", args.dvdd)
     if len(codes) < args.skip + args.count:
@@ -155,6 +168,11 @@ def sine(args):
     window = codes[args.skip:args.skip + args.count]
     band = int(BAND_HZ / CLOCK_HZ * args.count)
     show("sndr_db", measure.sndr_db(level(window), args.bin, band))
+
+    # the code read at a rising edge was decided one period earlier
+    reference = loop_codes(args.skip + args.count, edges[0] - 1 / CLOCK_HZ,
+                           args.bin / args.count * CLOCK_HZ, args.amplitude_dbfs, args.phase_deg)
+    show("sndr_loop_db", measure.sndr_db(level(reference[args.skip:]), args.bin, band))
     inside = (data["time"] >= edges[args.skip]) & (data["time"] <= edges[args.skip + args.count - 1])
     # the per-side peak holds the comparator kickback on the common mode
     for stage in ("int1", "int2"):
@@ -230,6 +248,8 @@ def main(argv=None):
             p.add_argument("--input", type=float, default=0.25, help="V differential")
         else:
             p.add_argument("--bin", type=int, default=5)
+            p.add_argument("--amplitude-dbfs", type=float, default=-3.0)
+            p.add_argument("--phase-deg", type=float, default=0.0, help="tone phase at t = 0")
         p.set_defaults(run=run)
     args = parser.parse_args(argv)
     if getattr(args, "dvdd", 1) <= 0:

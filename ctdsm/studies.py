@@ -19,10 +19,8 @@ OUT     = "build/studies"
 # with three small changes that send the simulation down another path.
 LOCKED_CORNERS = ["typ", "ss_m20C_1v08", "ss_85C_1v08", "ff_m20C_1v32"]
 
-SHORT_SINE = {"deck": [("'5 / 1088 * 200e6'", "'3 / 512 * 200e6'"),
-                       (" 5.625u 0 50p\n", " 2.745u 0 50p\n")],
-              "post": [('post = "python3 -m ctdsm.post sine"',
-                        'post = "python3 -m ctdsm.post sine --count 512 --bin 3"')]}
+SHORT_SINE = [("'5 / 1088 * 200e6'", "'3 / 512 * 200e6'"),
+              (" 5.625u 0 50p\n", " 2.745u 0 50p\n")]
 
 DUTY45      = [("2.45n 5n)", "2.2n 5n)")]
 LATE_CLOCK  = [("pulse(0 {dvdd} 2.5n ", "pulse(0 {dvdd} 2.501n ")]
@@ -36,18 +34,19 @@ SUPPLY_HIGH = [("{supply_start*vdd}", "{supply_start*(vdd+0.04)}"),
                ("100n {dvdd})", "100n {dvdd+0.04})")]
 
 
-def short_sine(fixture=(), deck=()):
+def short_sine(fixture=(), deck=(), post_options=""):
     return {"runs": [("sine", corner) for corner in LOCKED_CORNERS],
             "fixture": list(fixture),
-            "deck": SHORT_SINE["deck"] + list(deck),
-            "post": SHORT_SINE["post"]}
+            "deck": SHORT_SINE + list(deck),
+            "post": [('post = "python3 -m ctdsm.post sine"',
+                      f'post = "python3 -m ctdsm.post sine --count 512 --bin 3{post_options}"')]}
 
 
 PERTURBED = {
     "short":            short_sine(),
     "short_duty45":     short_sine(fixture=DUTY45),
     "short_late_clock": short_sine(fixture=LATE_CLOCK, deck=TONE_UP),
-    "short_phase60":    short_sine(deck=PHASE60),
+    "short_phase60":    short_sine(deck=PHASE60, post_options=" --phase-deg 60"),
     "dc_late_clock":    {"runs": [("dc", corner) for corner in LOCKED_CORNERS],
                          "fixture": LATE_CLOCK, "deck": INPUT_UP},
     "dc_duty45":        {"runs": [("dc", "typ")], "fixture": DUTY45},

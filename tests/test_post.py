@@ -261,6 +261,37 @@ def test_sine_separates_common_mode(folder, capsys):
     assert got["int1_cm_mv"] == pytest.approx(10, rel=0.01)
 
 
+def fitted_tone(levels, cycles_per_record):
+    n = np.arange(len(levels))
+    basis = np.column_stack([np.sin(2 * np.pi * cycles_per_record * n / len(levels)),
+                             np.cos(2 * np.pi * cycles_per_record * n / len(levels))])
+    (a, b), *_ = np.linalg.lstsq(basis, levels, rcond=None)
+    return np.hypot(a, b), np.degrees(np.arctan2(b, a))
+
+
+@pytest.mark.parametrize("dbfs, phase", [(-3.0, 0.0), (-9.0, 60.0), (-3.0, -90.0)])
+def test_loop_codes_follow_the_tone(dbfs, phase):
+    n = 1088
+    codes = post.loop_codes(32 + n, 0.0, 5 / n * post.CLOCK_HZ, dbfs, phase)
+    amplitude, start = fitted_tone(post.level(codes[32:]), 5)
+    # the loop's signal transfer is close to one in band, with a small lag
+    assert amplitude == pytest.approx(10 ** (dbfs / 20), rel=0.03)
+    expected = phase + 360 * 5 * 32 / n
+    assert (start - expected + 180) % 360 - 180 == pytest.approx(0, abs=6)
+
+
+def test_sine_prints_the_loop_figure(folder, capsys):
+    n = 1088
+    codes = np.clip(np.round(1.5 + 1.49 * np.sin(2 * np.pi * 5 * np.arange(n + 80) / n)), 0, 3).astype(int)
+    code_file(folder, "sine.dat", codes)
+    results = []
+    for phase in ("0", "60"):
+        assert post.main(["sine", "--dvdd", "1.2", "--skip", "8", "--count", str(n), "--phase-deg", phase]) == 0
+        results.append(figures(capsys)["sndr_loop_db"])
+    assert 60 < results[0] < 80 and 60 < results[1] < 80
+    assert results[0] != results[1]
+
+
 # ---- DAC edges ---------------------------------------------------------
 
 UNIT_AMPS = 8.33e-6
