@@ -7,6 +7,7 @@ import shutil
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,16 +15,25 @@ WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "ihp-sg13g2" / "decoder" / "base"
 LOGS = WORK / "logs" / "ihp-sg13g2" / "decoder" / "base"
 NETLIST = ROOT / "build" / "decoder" / "decoder.spice"
+FLOW_NETLIST = ROOT / "build" / "decoder" / "decoder.v"
 
 CORNERS = ("slow", "fast")
 
 # OpenSTA reports an unconstrained corner as a slack of about 1e30 ns.
 UNCONSTRAINED_NS = 1e6
-KEPT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_buf_4")
 
-# Clock tree synthesis adds its own buffers of the same cell under these
-# prefixes. They are not hand-instantiated and are left out of the count.
-CLOCK_TREE_PREFIXES = ("clkbuf_", "clkload")
+# ---- Cells outside the comparison --------------------------------------
+# Layout cells without logic. The platform has no tap cell, but one would
+# be left out as well.
+PHYSICAL_CELLS = re.compile(r"sg13g2_(fill|decap|antenna|tap)\w*")
+
+# Clock tree synthesis names its buffers, delay buffers and dummy loads
+# with these prefixes. The clock net is skipped, so none is expected, and
+# any that appear are counted apart.
+CLOCK_TREE_PREFIXES = ("clkbuf_", "clkload", "delaybuf_")
+
+DECLARATIONS = ("input", "output", "inout", "wire", "assign", "supply0", "supply1")
+TOKEN = re.compile(r"\\\S+|[A-Za-z_][\w$]*|\S")
 
 
 class FlowError(Exception):
@@ -61,21 +71,61 @@ def parse_route_violations(text):
     return int(counts[-1])
 
 
-def count_spice_cells(text):
-    counts = dict.fromkeys(KEPT_CELLS, 0)
+def spice_cells(text):
+    if not re.search(r"^\.SUBCKT\s+decoder\s", text, re.M | re.I):
+        raise FlowError("no decoder subcircuit in the gate netlist")
+    cells = Counter()
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0].startswith("X") and fields[-1] in counts:
-            counts[fields[-1]] += 1
-    return counts
+        if fields and fields[0][0] in "Xx":
+            if len(fields) < 3:
+                raise FlowError(f"unparsed instance {line!r} in the gate netlist")
+            cells[fields[-1]] += 1
+    if not cells:
+        raise FlowError("no cell in the gate netlist")
+    return cells
 
 
-def count_verilog_cells(text):
-    counts = dict.fromkeys(KEPT_CELLS, 0)
-    for cell, name in re.findall(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\(", text, re.M):
-        if cell in counts and not name.lstrip("\\").startswith(CLOCK_TREE_PREFIXES):
-            counts[cell] += 1
-    return counts
+def verilog_cells(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    tokens = TOKEN.findall(text)
+    if tokens[:2] != ["module", "decoder"] or tokens[-1:] != ["endmodule"]:
+        raise FlowError("Verilog netlist is not one decoder module")
+
+    statements = [[]]
+    for token in tokens[:-1]:
+        if token == ";":
+            statements.append([])
+        else:
+            statements[-1].append(token)
+    if statements[-1]:
+        raise FlowError("Verilog netlist ends inside a statement")
+
+    cells, clock_tree = Counter(), Counter()
+    for statement in statements[1:-1]:
+        if statement and statement[0] in DECLARATIONS:
+            continue
+        if (len(statement) < 3 or statement[2] != "("
+                or not re.fullmatch(r"[A-Za-z_]\w*", statement[0])):
+            raise FlowError("unparsed statement in the Verilog netlist: "
+                            + " ".join(statement)[:80])
+        cell, name = statement[0], statement[1].lstrip("\\")
+        if PHYSICAL_CELLS.fullmatch(cell):
+            continue
+        if name.startswith(CLOCK_TREE_PREFIXES):
+            clock_tree[cell] += 1
+        else:
+            cells[cell] += 1
+    if not cells:
+        raise FlowError("no cell in the Verilog netlist")
+    return cells, clock_tree
+
+
+def cell_differences(routed, expected):
+    return {cell: (routed[cell], expected[cell])
+            for cell in sorted(routed.keys() | expected.keys())
+            if routed[cell] != expected[cell]}
 
 
 # ---- Flow --------------------------------------------------------------
@@ -111,20 +161,28 @@ def run_flow():
 
 def main():
     try:
-        expected = count_spice_cells(read(NETLIST))
+        expected = spice_cells(read(NETLIST))
+        placed, _ = verilog_cells(read(FLOW_NETLIST))
+        if cell_differences(placed, expected):
+            raise FlowError("build/decoder/decoder.v and decoder.spice hold other cells")
         slacks = parse_slacks(run_flow())
         violations = parse_route_violations(read(LOGS / "5_2_route.log"))
-        routed = count_verilog_cells(read(RESULTS / "6_final.v"))
+        routed, clock_tree = verilog_cells(read(RESULTS / "6_final.v"))
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
     for (corner, check), value in sorted(slacks.items()):
         print(f"# {check} slack at {corner}: {value:.4f} ns")
-    for cell in KEPT_CELLS:
+    for cell in sorted(routed.keys() | expected.keys()):
         print(f"# {cell}: {routed[cell]} routed, {expected[cell]} in the netlist")
-    if routed != expected or not all(expected.values()):
-        print("flow: the routed netlist lost hand-instantiated cells", file=sys.stderr)
+    print(f"# clock tree cells added: {sum(clock_tree.values())}")
+    differences = cell_differences(routed, expected)
+    if differences:
+        listed = ", ".join(f"{cell} {count} against {netlist}"
+                           for cell, (count, netlist) in differences.items())
+        print(f"flow: the routed cells differ from the gate netlist: {listed}",
+              file=sys.stderr)
         return 1
 
     print(f"setup_slack_ns = {worst_slack(slacks, 'setup'):.4f}")

@@ -52,6 +52,7 @@ yosys opt_clean
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys opt_clean -purge
 yosys check -assert
+yosys design -save mapped
 
 # ---- SPICE names -------------------------------------------------------
 yosys cd decoder
@@ -182,3 +183,10 @@ foreach name [lsort [dict keys $used]] {
     puts [format "  %-18s %3d" $name [dict get $used $name]]
 }
 puts "decoder transistors: $transistors"
+
+# ---- Flow netlist ------------------------------------------------------
+# write_verilog sorts the cells of the design it writes, which would
+# reorder the SPICE deck. The flow's copy is written from the mapped
+# design saved before renaming, once the deck is done.
+yosys design -load mapped
+yosys write_verilog -noattr $out/decoder.v

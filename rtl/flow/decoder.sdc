@@ -1,15 +1,37 @@
 # ----------------------------------------------------------------------
-# decoder.sdc          Decoder timing constraints at 200 MHz
+# decoder.sdc          Decoder timing budget on the modulator clock
 # ----------------------------------------------------------------------
 current_design decoder
 
-set clk_period  5.0
-set clk_io_pct  0.2
+# ---- Clock -------------------------------------------------------------
+# The clock pin is CLKB, which rises at the falling edge of the modulator
+# clock, half a period after the comparators sample.
+set clk_period 5.0
 
 create_clock -name clk -period $clk_period [get_ports clk]
 
-set_input_delay  [expr {$clk_period * $clk_io_pct}] -clock clk [all_inputs -no_clocks]
-set_output_delay [expr {$clk_period * $clk_io_pct}] -clock clk [all_outputs]
+# ---- Inputs ------------------------------------------------------------
+# The comparator outputs settle 1.0 ns after the modulator clock rises.
+set comparator_delay 3.5
+
+# The reset is released in the middle of the CLKB low phase. It is timed
+# rather than made a false path, so that recovery and removal at the five
+# flops are still checked.
+set reset_delay      3.75
+
+set_input_delay $comparator_delay -clock clk [get_ports {comp[*]}]
+set_input_delay $reset_delay      -clock clk [get_ports rst_n]
+
+# ---- Outputs -----------------------------------------------------------
+# The matrix needs the selects 0.7 ns and the DACs their bits 0.6 ns
+# after the register edge. DOUT goes to the pads.
+set select_delay     4.3
+set dac_delay        4.4
+set pad_delay        1.0
+
+set_output_delay $select_delay -clock clk [get_ports {sel[*] selb[*]}]
+set_output_delay $dac_delay    -clock clk [get_ports {dac[*]}]
+set_output_delay $pad_delay    -clock clk [get_ports {dout[*]}]
 
 # ---- Derate ------------------------------------------------------------
 set_timing_derate -early 0.95
