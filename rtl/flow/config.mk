@@ -20,8 +20,10 @@ export PLACE_DENSITY       = 0.60
 # ---- Netlist kept ------------------------------------------------------
 # The repair steps that have a switch are off, and the others find every
 # cell and net dont_touch from global placement on. The floorplan's setup
-# repair runs before that mark, on a netlist without wires, and the flow
-# bench fails if it ever changes a cell.
+# repair runs before that mark and has no switch, so a setup margin of
+# -5 ns, a whole period, leaves it nothing to repair. The flow bench fails
+# if a cell changes all the same.
+export SETUP_SLACK_MARGIN      = -5
 export DONT_BUFFER_PORTS       = 1
 export SKIP_REPAIR_TIE_FANOUT  = 1
 export GPL_TIMING_DRIVEN       = 0

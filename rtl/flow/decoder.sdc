@@ -14,10 +14,10 @@ create_clock -name clk -period $clk_period [get_ports clk]
 # The comparator outputs settle 1.0 ns after the modulator clock rises.
 set comparator_delay 3.5
 
-# The reset is released in the middle of the CLKB low phase. It is timed
-# rather than made a false path, so that recovery and removal at the five
-# flops are still checked.
-set reset_delay      3.75
+# The reset is released in the middle of a CLKB high phase, 1.25 ns after
+# a register edge. It is timed rather than made a false path, so that
+# recovery and removal at the five flops are still checked.
+set reset_delay      1.25
 
 set_input_delay $comparator_delay -clock clk [get_ports {comp[*]}]
 set_input_delay $reset_delay      -clock clk [get_ports rst_n]
@@ -32,6 +32,15 @@ set pad_delay        1.0
 set_output_delay $select_delay -clock clk [get_ports {sel[*] selb[*]}]
 set_output_delay $dac_delay    -clock clk [get_ports {dac[*]}]
 set_output_delay $pad_delay    -clock clk [get_ports {dout[*]}]
+
+# ---- Port loads --------------------------------------------------------
+# Estimated wire of the top level plus the gates behind each pin: two
+# matrix NMOS on a select (26 fF), two matrix PMOS on its complement
+# (45 fF), two DAC receivers on a DAC bit (17 fF), at typ from .ac.
+set_load 0.036 [get_ports {sel[*]}]
+set_load 0.055 [get_ports {selb[*]}]
+set_load 0.057 [get_ports {dac[*]}]
+set_load 0.030 [get_ports {dout[*]}]
 
 # ---- Derate ------------------------------------------------------------
 set_timing_derate -early 0.95
