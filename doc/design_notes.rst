@@ -713,3 +713,43 @@ failed, the cause and the fix. Figures name the run that gave them.
    mux2, xor2 and and2 cells that ``rtl/synth.tcl`` does not use, so the
    routed circuit is not yet the gate netlist of the transistor benches.
    This stands in ``signoff/pending``.
+
+4.3 Decoder timing against the chip's budget
+   The SDC gave every port 1 ns, and the flow synthesised the RTL itself,
+   so it routed 40 port buffers and other cells than the transistor
+   benches simulate. Re-timed with the chip's budget, the routed database
+   gave -0.276 ns on selb[23] and -0.110 ns on dac[1] at the slow library
+   against the +3.011 ns that the flow bench had printed.
+
+   ``rtl/synth.tcl`` now also writes ``build/decoder/decoder.v`` from the
+   mapped design, and the flow places it through SYNTH_NETLIST_FILES. Port
+   buffering, tie-fanout repair, timing-driven placement and the repairs
+   after the clock tree and after global routing are off, every cell and
+   net is dont_touch from global placement on, and the floorplan's setup
+   repair, which has no switch, is held off by a setup margin of -5 ns.
+   Clock tree synthesis skips the clock net, which would otherwise carry
+   three sg13g2_buf_4 and a dummy load for five flops. The flow bench
+   compares every routed cell type with ``decoder.spice``, leaving out
+   fill, decap, tap and antenna cells, and fails on any difference. With
+   the port buffers allowed back in it failed on 33 sg13g2_buf_1, and
+   with the floorplan repair left on it failed on resized flops and
+   drivers.
+
+   The SDC holds the budget on CLKB. The comparator outputs arrive
+   1.5 ns before the register edge (input delay 3.5 ns), the reset is
+   released 1.25 ns after one, the matrix needs the selects within
+   0.7 ns and the DACs their bits within 0.6 ns (output delays 4.3 and
+   4.4 ns), and DOUT has 1 ns. Each port carries the top-level wire
+   estimate and the gates behind it, from an .ac run at typ: 36 fF on a
+   select, 55 fF on its complement, 57 fF on a DAC bit and 30 fF on DOUT.
+   Without the port loads the routed netlist met the budget (setup
+   +0.218 ns, hold +1.143 ns). With them ``python3 -m ctdsm.flow`` on
+   01c32fd gives a setup slack of -0.364 ns at the slow library, a hold
+   slack of +1.209 ns at the fast library and no routing violation. The
+   worst path starts at the flip-flop behind DAC0, whose QN drives the
+   DAC0 net and the buffer of the code 0 complement select, three matrix
+   cells of 55 fF each, and reaches selb[0] 1.06 ns after the edge. The
+   row decoder_setup_slack stays on the pending list. The fix is a
+   netlist change that takes the code 0 and 3 selects off the DAC nets
+   with flip-flops of their own and drives the complements harder, and
+   it comes with the settle bench under the chip's loads.
