@@ -2,10 +2,11 @@
 # Makefile             Build, tests and sign-off of the modulator
 # ----------------------------------------------------------------------
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup decoder logic flow test signoff sweep perturbed range crossed pending clean
+.PHONY: all setup decoder logic flow layout picture test signoff sweep perturbed range crossed pending clean
 
 all: decoder
 
@@ -34,11 +35,20 @@ logic:
 flow: decoder
 	$(PYTHON) -m ctdsm.flow
 
+# ---- Quantizer layout ------------------------------------------------
+# The script runs in KLayout's Python, which loads the kit's PCells.
+layout:
+	$(PYTHON_EXE) layout/quantizer.py
+
+# doc/quantizer_layout.png is drawn from the GDS and committed.
+picture: layout
+	$(PYTHON_EXE) layout/picture.py
+
 # ---- Tests and sign-off ----------------------------------------------
 test: setup decoder
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup decoder
+signoff: setup decoder layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; done; exit $$status
 
