@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # quantizer.py         Quantizer layout from the kit's PCells
 # ----------------------------------------------------------------------
+import math
 import os
 import sys
 from pathlib import Path
@@ -22,17 +23,18 @@ OUTPUT = ROOT / "build/layout/quantizer.gds"
 # to AVSS, so LVS drops them.
 #  name     kind  w      l      ng  units  drain  gate   source
 COMPARATOR = """
-XMTAIL    nmos  8u     0.13u  4   2      TAIL   CLK    AVSS
-XMINP     nmos  8u     0.6u   4   2      DL     INP    TAIL
-XMINN     nmos  8u     0.6u   4   2      DR     INN    TAIL
-XMREFN    nmos  8u     0.6u   4   2      DL     REFN   TAIL
-XMREFP    nmos  8u     0.6u   4   2      DR     REFP   TAIL
-XMKP      nmos  2.6u   0.6u   1   1      CLK    REFP   CLK
-XMKN      nmos  2.6u   0.6u   1   1      CLK    REFN   CLK
-XMLNL     nmos  4u     0.13u  2   1      OL     OR     DL
-XMLNR     nmos  4u     0.13u  2   1      OR     OL     DR
-XMLPL     pmos  4u     0.13u  2   1      OL     OR     AVDD
-XMLPR     pmos  4u     0.13u  2   1      OR     OL     AVDD
+XMTA      nmos  1u     0.5u   1   1      TA     CLK    AVSS
+XMTB      nmos  1u     0.5u   1   1      TB     CLK    AVSS
+XMINP     nmos  16u    0.6u   4   4      DL     INP    TA
+XMREFP    nmos  16u    0.6u   4   4      DR     REFP   TA
+XMREFN    nmos  16u    0.6u   4   4      DL     REFN   TB
+XMINN     nmos  16u    0.6u   4   4      DR     INN    TB
+XMKP      nmos  2.5u   0.6u   1   1      CLK    REFP   CLK
+XMKN      nmos  2.5u   0.6u   1   1      CLK    REFN   CLK
+XMLNL     nmos  10u    0.3u   2   1      OL     OR     DL
+XMLNR     nmos  10u    0.3u   2   1      OR     OL     DR
+XMLPL     pmos  6u     0.18u  2   1      OL     OR     AVDD
+XMLPR     pmos  6u     0.18u  2   1      OR     OL     AVDD
 XMRSOL    pmos  1u     0.13u  1   1      OL     CLK    AVDD
 XMRSOR    pmos  1u     0.13u  1   1      OR     CLK    AVDD
 XMRSDL    pmos  1u     0.13u  1   1      DL     CLK    AVDD
@@ -41,30 +43,27 @@ XMBLN     nmos  0.5u   0.13u  1   1      OLB    OL     AVSS
 XMBLP     pmos  1u     0.13u  1   1      OLB    OL     AVDD
 XMBRN     nmos  0.5u   0.13u  1   1      ORB    OR     AVSS
 XMBRP     pmos  1u     0.13u  1   1      ORB    OR     AVDD
-XMDLN     nmos  1u     0.13u  1   1      SL     OLB    AVSS
-XMDLP     pmos  2u     0.13u  1   1      SL     OLB    AVDD
-XMDRN     nmos  1u     0.13u  1   1      SR     ORB    AVSS
-XMDRP     pmos  2u     0.13u  1   1      SR     ORB    AVDD
-XMSPA     pmos  1u     0.13u  1   1      OUT    SL     AVDD
-XMSPB     pmos  1u     0.13u  1   1      OUT    OUTB   AVDD
-XMSNA     nmos  1u     0.13u  1   1      OUT    SL     SN
-XMSNB     nmos  1u     0.13u  1   1      SN     OUTB   AVSS
-XMRPA     pmos  1u     0.13u  1   1      OUTB   SR     AVDD
-XMRPB     pmos  1u     0.13u  1   1      OUTB   OUT    AVDD
-XMRNA     nmos  1u     0.13u  1   1      OUTB   SR     RN
-XMRNB     nmos  1u     0.13u  1   1      RN     OUT    AVSS
-XDPAIR    nmos  16u    0.6u   8   4      AVSS   AVSS   AVSS
-XDTAIL    nmos  4u     0.13u  2   2      AVSS   AVSS   AVSS
+XMSPA     pmos  2u     0.13u  1   1      SP     ORB    AVDD
+XMSPB     pmos  2u     0.13u  1   1      OUT    OUTB   SP
+XMSNA     nmos  1u     0.13u  1   1      OUT    ORB    AVSS
+XMSNB     nmos  1u     0.13u  1   1      OUT    OUTB   AVSS
+XMRPA     pmos  2u     0.13u  1   1      RP     OLB    AVDD
+XMRPB     pmos  2u     0.13u  1   1      OUTB   OUT    RP
+XMRNA     nmos  1u     0.13u  1   1      OUTB   OLB    AVSS
+XMRNB     nmos  1u     0.13u  1   1      OUTB   OUT    AVSS
+XDPA      nmos  8u     0.6u   2   2      AVSS   AVSS   AVSS
+XDPB      nmos  8u     0.6u   2   2      AVSS   AVSS   AVSS
 """
 
-# Rows from the bottom, each name once for every unit
+# Rows from the bottom, each name once for every unit. Each pair is
+# interdigitated about its centre, with a dummy at either end.
 COMPARATOR_ROWS = [
-    "XDTAIL XMTAIL XMTAIL XDTAIL XMKP XMKN",
-    "XDPAIR XMINP XMREFN XMINP XMREFN XDPAIR",
-    "XDPAIR XMINN XMREFP XMINN XMREFP XDPAIR",
-    "XMLNL XMLNR XMBLN XMBRN XMDLN XMDRN XMSNA XMSNB XMRNA XMRNB",
-    "XMLPL XMLPR XMBLP XMBRP XMDLP XMDRP XMSPA XMSPB XMRPA XMRPB",
-    "XMRSOL XMRSOR XMRSDL XMRSDR",
+    "XMKP XMTA XMTB XMKN",
+    "XDPA XMINP XMREFP XMREFP XMINP XMINP XMREFP XMREFP XMINP XDPA",
+    "XDPB XMREFN XMINN XMINN XMREFN XMREFN XMINN XMINN XMREFN XDPB",
+    "XMLNL XMLNR XMBLN XMBRN XMSNA XMSNB XMRNA XMRNB",
+    "XMLPL XMLPR XMRSOL XMRSOR XMRSDL XMRSDR",
+    "XMBLP XMBRP XMSPA XMSPB XMRPA XMRPB",
 ]
 
 # Nets that leave the comparator, at its bottom or its top
@@ -92,6 +91,7 @@ METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
 VIA1, METAL2, VIA2, METAL3 = (19, 0), (10, 0), (29, 0), (30, 0)
 NWELL, PSD = (31, 0), (14, 0)
 
+GRID     = 0.005
 WIRE     = 0.2    # Metal2 and Metal3
 TRACK    = 0.5    # Metal2 track pitch
 SPINE    = 0.6    # Metal3 column pitch
@@ -102,7 +102,15 @@ layout.dbu = 0.001
 
 
 def add(cell, layer, x1, y1, x2, y2):
-    cell.shapes(layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    """A box on the 5 nm grid: cuts keep their size, other shapes grow outwards."""
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    if layer in (CONT, VIA1, VIA2):
+        dx, dy = round(x1 / GRID) * GRID - x1, round(y1 / GRID) * GRID - y1
+        x1, x2, y1, y2 = x1 + dx, x2 + dx, y1 + dy, y2 + dy
+    else:
+        x1, y1 = math.floor(x1 / GRID + 1e-6) * GRID, math.floor(y1 / GRID + 1e-6) * GRID
+        x2, y2 = math.ceil(x2 / GRID - 1e-6) * GRID, math.ceil(y2 / GRID - 1e-6) * GRID
+    cell.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
 
 
 def hwire(cell, layer, y, x1, x2, width=WIRE):
@@ -194,7 +202,7 @@ class Transistor:
             x = (x1 + x2) / 2
             add(self.cell, CONT, x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
         add(self.cell, METAL1, first - 0.155, centre - 0.155, last + 0.155, centre + 0.155)
-        self.gate = ((first + last) / 2, centre)
+        self.gate = (round((first + last) / 2 / GRID) * GRID, centre)
         return self.gate
 
 
