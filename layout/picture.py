@@ -25,5 +25,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(str(PICTURE), int(sys.argv[1]) if len(sys.argv) > 1 else 1200, 900)
+box = view.active_cellview().cell.dbbox()
+width = int(sys.argv[1]) if len(sys.argv) > 1 else 1200
+view.save_image(str(PICTURE), width, int(width * box.height() / box.width()) + 40)
 print(f"{PICTURE.relative_to(ROOT)}: {PICTURE.stat().st_size // 1024} kB")

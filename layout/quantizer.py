@@ -58,12 +58,10 @@ XDPB      nmos  8u     0.6u   2   2      AVSS   AVSS   AVSS
 # Rows from the bottom, each name once for every unit. Each pair is
 # interdigitated about its centre, with a dummy at either end.
 COMPARATOR_ROWS = [
-    "XMKP XMTA XMTB XMKN",
-    "XDPA XMINP XMREFP XMREFP XMINP XMINP XMREFP XMREFP XMINP XDPA",
-    "XDPB XMREFN XMINN XMINN XMREFN XMREFN XMINN XMINN XMREFN XDPB",
-    "XMLNL XMLNR XMBLN XMBRN XMSNA XMSNB XMRNA XMRNB",
-    "XMLPL XMLPR XMRSOL XMRSOR XMRSDL XMRSDR",
-    "XMBLP XMBRP XMSPA XMSPB XMRPA XMRPB",
+    "XDPA XMINP XMREFP XMREFP XMINP XMINP XMREFP XMREFP XMINP XDPA"
+    " XDPB XMREFN XMINN XMINN XMREFN XMREFN XMINN XMINN XMREFN XDPB",
+    "XMKP XMTA XMLNL XMBLN XMSNA XMSNB XMRNA XMRNB XMBRN XMLNR XMTB XMKN",
+    "XMRSDL XMRSOL XMLPL XMBLP XMSPA XMSPB XMRPA XMRPB XMBRP XMLPR XMRSOR XMRSDR",
 ]
 
 # Nets that leave the comparator, at its bottom or its top
@@ -240,6 +238,7 @@ def draw_comparator():
                 gates[index + 1].append(net)
 
     # ---- Rows and channels, bottom up ---------------------------------
+    width = 0.0
     tracks = {}                      # (channel, part, net) -> y
     extent = {}                      # (channel, part, net) -> pin x
     y = 0.0
@@ -272,13 +271,13 @@ def draw_comparator():
         x += 0.3
         place(cell, tap, x, base)
         taps.append((x + 0.5, taps[0][1]))
-        width = x + 1.0
+        width = max(width, x + 1.0)
         for tap_x, net in taps:
             vwire(cell, METAL1, tap_x, tracks[(index, "diffusion", net)], base + 0.5, 0.21)
             via1(cell, tap_x, tracks[(index, "diffusion", net)])
             extent.setdefault((index, "diffusion", net), []).append(tap_x)
         if kind == "pmos":
-            add(cell, NWELL, -0.31, base - 0.31, width + 0.31, base + height + 0.75)
+            add(cell, NWELL, -0.31, base - 0.31, x + 1.31, base + height + 0.75)
         y = base + height + 0.6 + 0.1
 
     # ---- Diffusions down, gates up ------------------------------------
@@ -395,7 +394,7 @@ def main():
     comparator, comparator_width, comparator_height, spines = draw_comparator()
     ladder, ladder_width, ladder_taps = draw_ladder()
     switch, (column_p, column_n), (select_y, select_b_y) = draw_switch()
-    group = max(CELLS_PER_GROUP * CELL_PITCH, comparator_width) + 1.0
+    group = max(CELLS_PER_GROUP * CELL_PITCH, comparator_width) + 2.5
     width = 3 * group
 
     # ---- Vertical plan ------------------------------------------------
