@@ -12,6 +12,8 @@ RREFP  VREFP  VREFPS 1
 RREFN  VREFN  VREFNS 1
 
 * ---- Inputs at mid scale, comparators held in reset ------------------
+* The decoder changes the selects as the comparators enter reset, and the
+* threshold must settle before the next rising edge of CLKC.
 VCM    VCMS   0 0.6
 RINP   INP    VCMS 50
 RINN   INN    VCMS 50
@@ -37,7 +39,7 @@ XLINEB2 SB2    DVDD   DVDD 0 sg13g2_buf_4
 XTIEL   L  DVDD 0 sg13g2_tielo
 XTIEH   H  DVDD 0 sg13g2_tiehi
 
-* ---- Quantizer --------------------------------------------------------
+* ---- Quantizer, comparator k on selects 10k to 10k + 3 ---------------
 XQ INP INN CLKC VREFP VREFN
 + S0  S1  S2  S3  L   L   L   L   L   L   S0  S1
 + S2  S3  L   L   L   L   L   L   S0  S1  S2  S3

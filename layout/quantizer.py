@@ -68,6 +68,11 @@ COMPARATOR_ROWS = [
 COMPARATOR_EXITS = {"REFP": "bottom", "REFN": "bottom", "AVSS": "bottom",
                     "INP": "top", "INN": "top", "CLK": "top", "OUT": "top", "AVDD": "top"}
 
+# The bottom exits cross the reference channel beside the matrix's own
+# REFP and REFN columns, which stand 0.88 and 3.48 um into every 5 um
+# cell. These places keep 1 um clear of them.
+BOTTOM_EXITS = {"REFP": 2.0, "REFN": 4.5, "AVSS": 7.0}
+
 # ======================================================================
 # Ladder and matrix
 # ======================================================================
@@ -76,10 +81,14 @@ LADDER_UNITS = 32
 LADDER_PITCH = 3.6
 TAP_NODES    = [9 + 2 * k for k in range(8)]
 
-SWITCH_N = {"w": "4u", "l": "0.35u", "ng": 2}
-SWITCH_P = {"w": "7u", "l": "0.35u", "ng": 2}
-CELL_PITCH = 5.0
+SWITCH_N        = {"w": "4u", "l": "0.35u", "ng": 2}
+SWITCH_P        = {"w": "7u", "l": "0.35u", "ng": 2}
+CELL_PITCH      = 5.0
 CELLS_PER_GROUP = 8
+
+# Select and complement columns of a cell, clear of its tap columns
+SELECT_X   = 2.18
+SELECT_B_X = 1.6
 
 # ======================================================================
 # Layers and rules
@@ -89,10 +98,10 @@ METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
 VIA1, METAL2, VIA2, METAL3 = (19, 0), (10, 0), (29, 0), (30, 0)
 NWELL, PSD = (31, 0), (14, 0)
 
-GRID     = 0.005
-WIRE     = 0.2    # Metal2 and Metal3
-TRACK    = 0.5    # Metal2 track pitch
-SPINE    = 0.6    # Metal3 column pitch
+GRID       = 0.005
+WIRE       = 0.2    # Metal2 and Metal3
+TRACK      = 0.5    # Metal2 track pitch
+SPINE      = 0.6    # Metal3 column pitch
 DEVICE_GAP = 0.7
 
 layout = db.Layout()
@@ -237,7 +246,7 @@ def draw_comparator():
             if net not in gates[index + 1]:
                 gates[index + 1].append(net)
 
-    # ---- Rows and channels, bottom up ---------------------------------
+    # ---- Rows and channels, bottom up --------------------------------
     width = 0.0
     tracks = {}                      # (channel, part, net) -> y
     extent = {}                      # (channel, part, net) -> pin x
@@ -280,7 +289,7 @@ def draw_comparator():
             add(cell, NWELL, -0.31, base - 0.31, x + 1.31, base + height + 0.75)
         y = base + height + 0.6 + 0.1
 
-    # ---- Diffusions down, gates up ------------------------------------
+    # ---- Diffusions down, gates up -----------------------------------
     for index, device, transistor in placed:
         for number, x in enumerate(transistor.strips):
             net = device["drain"] if number % 2 else device["source"]
@@ -296,19 +305,18 @@ def draw_comparator():
     for key, xs in extent.items():
         hwire(cell, METAL2, tracks[key], min(xs), max(xs))
 
-    # ---- Metal3 spines ------------------------------------------------
+    # ---- Metal3 spines -----------------------------------------------
     nets = {}
     for (index, part, net), track in tracks.items():
         nets.setdefault(net, []).append((index, part))
     spines = {}
-    bottom_slots = iter([2.0, 4.5, 7.0])
     column = 8.0
     for net, places in nets.items():
-        exit = COMPARATOR_EXITS.get(net)
-        if len(places) < 2 and not exit:
+        side = COMPARATOR_EXITS.get(net)
+        if len(places) < 2 and not side:
             continue
-        if exit == "bottom":
-            x = next(bottom_slots)
+        if side == "bottom":
+            x = BOTTOM_EXITS[net]
         else:
             x, column = column, column + SPINE
         ys = [tracks[(index, part, net)] for index, part in places]
@@ -316,9 +324,9 @@ def draw_comparator():
             xs = extent.get(key, [x])
             hwire(cell, METAL2, tracks[key], min(xs + [x]), max(xs + [x]))
             via2(cell, x, tracks[key])
-        low = 0.0 if exit == "bottom" else min(ys)
-        high = y if exit == "top" else max(ys)
-        vwire(cell, METAL3, x, low + 0.15 * (exit == "bottom"), high - 0.15 * (exit == "top"))
+        low = 0.0 if side == "bottom" else min(ys)
+        high = y if side == "top" else max(ys)
+        vwire(cell, METAL3, x, low + 0.15 * (side == "bottom"), high - 0.15 * (side == "top"))
         spines[net] = x
     return cell, width, y, spines
 
@@ -362,28 +370,28 @@ def draw_switch():
         devices[side] = (lower, upper)
         for strip in lower.strips:
             add(cell, METAL1, strip - 0.08, lower.top - 0.1, strip + 0.08, upper.bottom + 0.1)
-        hwire(cell, METAL2, 2.5, lower.strips[0], lower.strips[-1])
+        tap_y, reference_y = (lower.top + upper.bottom) / 2, upper.bottom + 2.0
+        hwire(cell, METAL2, tap_y, lower.strips[0], lower.strips[-1])
         for strip in (lower.strips[0], lower.strips[-1]):
-            via1(cell, strip, 2.5)
+            via1(cell, strip, tap_y)
         middle = lower.strips[1]
-        via2(cell, middle, 2.5)
-        stack(cell, middle, 5.0)
+        via2(cell, middle, tap_y)
+        stack(cell, middle, reference_y)
 
-    # ---- Gate straps joined across both sides -------------------------
+    # ---- Gate straps joined across both sides ------------------------
     for level in (0, 1):
         (x1, y), (x2, _) = gates["p"][level], gates["n"][level]
         left = devices["p"][level].fingers[-1][1]
         right = devices["n"][level].fingers[0][0]
         add(cell, GATPOLY, left - 0.1, y - 0.2, right + 0.1, y + 0.2)
         add(cell, METAL1, x1, y - 0.155, x2, y + 0.155)
-    select = (gates["p"][0][1], gates["p"][1][1])
-    stack(cell, SELECT_X, select[0])
-    stack(cell, SELECT_B_X, select[1])
+    select_y, select_b_y = gates["p"][0][1], gates["p"][1][1]
+    stack(cell, SELECT_X, select_y)
+    stack(cell, SELECT_B_X, select_b_y)
     columns = (devices["p"][0].strips[1], devices["n"][0].strips[1])
-    return cell, columns, select
+    return cell, dict(columns=columns, tap_y=tap_y, reference_y=reference_y,
+                      select_y=select_y, select_b_y=select_b_y, top=devices["p"][1].top)
 
-
-SELECT_X, SELECT_B_X = 2.18, 1.6
 
 
 # ======================================================================
@@ -393,25 +401,28 @@ def main():
     top = layout.create_cell("quantizer")
     comparator, comparator_width, comparator_height, spines = draw_comparator()
     ladder, ladder_width, ladder_taps = draw_ladder()
-    switch, (column_p, column_n), (select_y, select_b_y) = draw_switch()
+    switch, anchors = draw_switch()
+    column_p, column_n = anchors["columns"]
     group = max(CELLS_PER_GROUP * CELL_PITCH, comparator_width) + 2.5
     width = 3 * group
 
-    # ---- Vertical plan ------------------------------------------------
+    # ---- Vertical plan -----------------------------------------------
     pin_b, pin_a = 0.6, 1.4
     ladder_tie, ladder_y = 2.5, 4.2
-    bus = [17.2 + TRACK * k for k in range(8)]
-    matrix_tie, matrix_y = 21.5, 23.0
-    well_tie = matrix_y + 7.5
-    ref_p, ref_n, ref_avss = 32.4, 32.9, 33.4
-    comparator_y = 34.2
+    ladder_top = ladder_y + float(LADDER_UNIT["w"][:-1])
+    bus = [ladder_top + 1.0 + TRACK * k for k in range(8)]
+    matrix_tie = bus[-1] + 0.8
+    matrix_y = matrix_tie + 1.5
+    well_tie = matrix_y + anchors["top"] + 1.0
+    ref_p, ref_n, ref_avss = well_tie + 1.9, well_tie + 2.4, well_tie + 2.9
+    comparator_y = ref_avss + 0.8
     top_y = comparator_y + comparator_height
     inputs = {"INP": top_y + 0.4, "INN": top_y + 0.9, "CLK": top_y + 1.4}
     supply_y = top_y + 2.2
     output_y = top_y + 3.4
     avss_x, tap7_x, left_x = -3.0, -2.0, -3.0
 
-    # ---- Ladder and its substrate ties --------------------------------
+    # ---- Ladder and its substrate ties -------------------------------
     ladder_x = (width - ladder_width) / 2
     place(top, ladder, ladder_x, ladder_y)
     tie = pcell("ptap1", {"w": f"{ladder_x + ladder_width + 3.5:g}u", "l": "0.5u"})
@@ -422,15 +433,15 @@ def main():
     label(top, "VREFN", ladder_x + 1.5, ladder_y + 6.0)
     label(top, "VREFP", ladder_x + ladder_width - 1.5, ladder_y + 6.0)
 
-    # ---- Tap buses ----------------------------------------------------
+    # ---- Tap buses ---------------------------------------------------
     spans = {k: [] for k in range(8)}
     for k, x in enumerate(ladder_taps):
         x += ladder_x
-        add(top, METAL1, x - 0.15, ladder_y + 11.9, x + 0.15, bus[k] + 0.15)
+        add(top, METAL1, x - 0.15, ladder_top - 0.1, x + 0.15, bus[k] + 0.15)
         via1(top, x, bus[k])
         spans[k].append(x)
 
-    # ---- Matrix -------------------------------------------------------
+    # ---- Matrix ------------------------------------------------------
     tie = pcell("ptap1", {"w": f"{width + 3.5:g}u", "l": "0.5u"})
     place(top, tie, avss_x - 0.5, matrix_tie)
     stack(top, avss_x, matrix_tie + 0.25)
@@ -442,7 +453,7 @@ def main():
     spans[7].append(tap7_x)
     add(top, NWELL, tap7_x - 0.8, matrix_y + 2.69, width + 0.3, well_tie + 1.24)
     last = 2 * group + (CELLS_PER_GROUP - 1) * CELL_PITCH
-    add(top, PSD, -0.18, matrix_y + 2.7, last + 4.54, matrix_y + 6.8)
+    add(top, PSD, -0.18, matrix_y + 2.7, last + 4.54, matrix_y + anchors["top"] + 0.3)
     references = {}
     for g in range(3):
         for i in range(CELLS_PER_GROUP):
@@ -450,21 +461,21 @@ def main():
             number = g * CELLS_PER_GROUP + i
             place(top, switch, x, matrix_y)
             for column, k in ((column_p, i), (column_n, 7 - i)):
-                vwire(top, METAL3, x + column, bus[k], matrix_y + 2.5)
+                vwire(top, METAL3, x + column, bus[k], matrix_y + anchors["tap_y"])
                 via2(top, x + column, bus[k])
                 spans[k].append(x + column)
             for column, y in ((column_p, ref_p), (column_n, ref_n)):
-                vwire(top, METAL3, x + column, matrix_y + 5.0, y)
+                vwire(top, METAL3, x + column, matrix_y + anchors["reference_y"], y)
                 via2(top, x + column, y)
                 references.setdefault((g, y), []).append(x + column)
-            vwire(top, METAL3, x + SELECT_X, pin_a, matrix_y + select_y)
+            vwire(top, METAL3, x + SELECT_X, pin_a, matrix_y + anchors["select_y"])
             pin(top, f"SEL{number}", x + SELECT_X, pin_a)
-            vwire(top, METAL3, x + SELECT_B_X, pin_b, matrix_y + select_b_y)
+            vwire(top, METAL3, x + SELECT_B_X, pin_b, matrix_y + anchors["select_b_y"])
             pin(top, f"SELB{number}", x + SELECT_B_X, pin_b)
     for k, xs in spans.items():
         hwire(top, METAL2, bus[k], min(xs), max(xs))
 
-    # ---- Comparators --------------------------------------------------
+    # ---- Comparators -------------------------------------------------
     hwire(top, METAL2, ref_avss, avss_x, width)
     via2(top, avss_x, ref_avss)
     vwire(top, METAL3, avss_x, ladder_tie + 0.25, ref_avss)
