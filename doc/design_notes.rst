@@ -589,6 +589,15 @@ failed, the cause and the fix. Figures name the run that gave them.
    times measured on the decks of e096380. The decks use gear all the
    same, because it ran every perturbed copy of note 3.15.
 
+   The damping resistors XRAV and XRDV were drawn 80 um wide and 1.2 um
+   long, which the kit's rppd model gives as 4.8 ohm at typ, not 11 ohm,
+   because the sheet resistance alone is 3.25 ohm a um of length at that
+   width and the heads add 0.9 ohm. They are now 3.1 um long, 10.95 ohm.
+   An .ac run of the package model and the decoupling at typ (a scratch
+   deck with a unit current between AVDD and AVSS) put the peak of the
+   supply impedance at 68.7 ohm near 399 MHz with the short resistors
+   and at 39.2 ohm near 413 MHz with the new ones.
+
 3.17 Sine figure against the step control
    The sine deck was run at reltol 1e-4 with a 50 ps cap on the netlists
    of e096380 through ``signoff sim``, which ended it at the bench's
