@@ -23,18 +23,18 @@ OUTPUT = ROOT / "build/layout/quantizer.gds"
 # to AVSS, so LVS drops them.
 #  name     kind  w      l      ng  units  drain  gate   source
 COMPARATOR = """
-XMTA      nmos  1u     0.5u   1   1      TA     CLK    AVSS
-XMTB      nmos  1u     0.5u   1   1      TB     CLK    AVSS
-XMINP     nmos  16u    0.6u   4   4      DL     INP    TA
-XMREFP    nmos  16u    0.6u   4   4      DR     REFP   TA
-XMREFN    nmos  16u    0.6u   4   4      DL     REFN   TB
-XMINN     nmos  16u    0.6u   4   4      DR     INN    TB
+XMTA      nmos  3u     0.5u   1   1      TA     CLK    AVSS
+XMTB      nmos  3u     0.5u   1   1      TB     CLK    AVSS
+XMINP     nmos  10u    0.6u   2   2      DL     INP    TA
+XMREFP    nmos  10u    0.6u   2   2      DR     REFP   TA
+XMREFN    nmos  10u    0.6u   2   2      DL     REFN   TB
+XMINN     nmos  10u    0.6u   2   2      DR     INN    TB
 XMKP      nmos  2.5u   0.6u   1   1      CLK    REFP   CLK
 XMKN      nmos  2.5u   0.6u   1   1      CLK    REFN   CLK
 XMLNL     nmos  10u    0.3u   2   1      OL     OR     DL
 XMLNR     nmos  10u    0.3u   2   1      OR     OL     DR
-XMLPL     pmos  6u     0.18u  2   1      OL     OR     AVDD
-XMLPR     pmos  6u     0.18u  2   1      OR     OL     AVDD
+XMLPL     pmos  4u     0.18u  2   1      OL     OR     AVDD
+XMLPR     pmos  4u     0.18u  2   1      OR     OL     AVDD
 XMRSOL    pmos  1u     0.13u  1   1      OL     CLK    AVDD
 XMRSOR    pmos  1u     0.13u  1   1      OR     CLK    AVDD
 XMRSDL    pmos  1u     0.13u  1   1      DL     CLK    AVDD
@@ -51,15 +51,14 @@ XMRPA     pmos  2u     0.13u  1   1      RP     OLB    AVDD
 XMRPB     pmos  2u     0.13u  1   1      OUTB   OUT    RP
 XMRNA     nmos  1u     0.13u  1   1      OUTB   OLB    AVSS
 XMRNB     nmos  1u     0.13u  1   1      OUTB   OUT    AVSS
-XDPA      nmos  8u     0.6u   2   2      AVSS   AVSS   AVSS
-XDPB      nmos  8u     0.6u   2   2      AVSS   AVSS   AVSS
+XDPA      nmos  10u    0.6u   2   2      AVSS   AVSS   AVSS
+XDPB      nmos  10u    0.6u   2   2      AVSS   AVSS   AVSS
 """
 
 # Rows from the bottom, each name once for every unit. Each pair is
 # interdigitated about its centre, with a dummy at either end.
 COMPARATOR_ROWS = [
-    "XDPA XMINP XMREFP XMREFP XMINP XMINP XMREFP XMREFP XMINP XDPA"
-    " XDPB XMREFN XMINN XMINN XMREFN XMREFN XMINN XMINN XMREFN XDPB",
+    "XDPA XMINP XMREFP XMREFP XMINP XDPA XDPB XMREFN XMINN XMINN XMREFN XDPB",
     "XMKP XMTA XMLNL XMBLN XMSNA XMSNB XMRNA XMRNB XMBRN XMLNR XMTB XMKN",
     "XMRSDL XMRSOL XMLPL XMBLP XMSPA XMSPB XMRPA XMRPB XMBRP XMLPR XMRSOR XMRSDR",
 ]
