@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* comparator.spice     Split-tail StrongARM comparator (notes 3.5, 3.19)
+* comparator.spice     Split-tail StrongARM comparator
 * ----------------------------------------------------------------------
 * OUT goes high when INP - INN is above REFP - REFN. One pair sets INP
 * against REFP and the other REFN against INN, each on its own tail, so
