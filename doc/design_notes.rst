@@ -246,6 +246,39 @@ failed, the cause and the fix. Figures name the run that gave them.
    ff_wcs_m20C_1v32  721.1     77.0     70.6          61.5
    ================  ========  =======  ============  ==============
 
+2.16 Split-tail comparator in the modulator
+   The released StrongARM comparator gave an offset sigma of 7.11 mV on
+   comparator 3 (note 3.5), and the split-tail designs that met the row
+   had been held back by stops of the modulator transient (note 3.19).
+   Their netlists were lost, so the comparator was built again from the
+   notes. Each pair sets one input against one reference on its own tail
+   (INP against REFP, REFN against INN), both pairs drive the latch drains
+   DL and DR, and a NOR SR latch behind one inverter a side holds OUT
+   through the reset phase. ``signoff sim`` of the offset, settle, ota2
+   and matrix benches judged each attempt.
+
+   The first cut took 16u/0.6u pairs on 1u/0.5u tails (7ca1cde). Its
+   offset sigmas were 2.28, 2.73 and 2.29 mV over 30 samples at typ, but
+   threshold settling took 4.4 to 4.6 ns at the ss corners. After the
+   decision the narrow tails took about 2 ns to pull the pairs' channels
+   down, so the reference nodes still moved late in the evaluation, and
+   the larger pairs loaded them more. In the OTA2 bench the drains of a
+   balanced latch sat near 0.15 V at ff_m20C_1v32, which the bench reads
+   as a comparator that does not evaluate.
+
+   The released sizes (2bab6c4) are 10u/0.6u pairs on 3u/0.5u tails,
+   2.5u/0.6u kickback dummies on REFP and REFN, a 10u/0.3u latch NMOS
+   and a 4u/0.18u latch PMOS. The wider tails draw more kickback, which
+   the dummies null. The 6u latch PMOS of the earlier attempts left the
+   OTA2 bench unable to hold the latches balanced at ff_m20C_1v32.
+   ``signoff sim`` of the released sizes gave offset sigmas of 3.09, 3.74
+   and 2.95 mV over 30 samples at typ, threshold settling of 1.35, 1.81,
+   1.87 and 0.95 ns at typ, ss_m20C_1v08, ss_85C_1v08 and ff_m20C_1v32,
+   matrix_tau at most 0.347 ns (ss_m20C_1v08) and OTA2 at least
+   293.6 MHz with 70.1 degrees of phase margin. The comparator has 28
+   transistors against 31 before. The CI run gives the figures of record
+   (README, section 2).
+
 3 Benches
 ---------
 
@@ -324,7 +357,7 @@ failed, the cause and the fix. Figures name the run that gave them.
    are other draws, and a sigma from 30 samples is itself uncertain by
    about 13 %. The stop of the split-tail comparator may have had the
    cause of note 3.11, so that attempt is worth repeating with the step
-   cap.
+   cap. Note 2.16 replaces this comparator with a split-tail design.
 
 3.6 Sine bench: no transistor SNDR yet
    First recorded attempt on sndr_transistor. The sine run with gear,
@@ -651,7 +684,7 @@ failed, the cause and the fix. Figures name the run that gave them.
    started and stopped unfinished to free the machine, so the INT2 peak
    at that crossing is not known.
 
-3.19 Split-tail comparator and OTA1 mend held back
+3.19 Split-tail comparator and OTA1 mend held back, then rebuilt
    A fourth comparator attempt, the OTA1 mend for 85 C and 1.08 V, and
    the drawn quantizer were built on the revisions 5901801 and 09b0619,
    which are not the released netlists. On the schematic of 5901801 the
@@ -692,6 +725,13 @@ failed, the cause and the fix. Figures name the run that gave them.
    stop as run through, because signoff prints such a stop on the line
    where the figures would be. The summary now fails any run whose
    figure line holds no figures or an ngspice message.
+
+   The revisions 5901801 and 09b0619 were lost with the machine they
+   stood on, because they were never on main. The OTA1 mend was rebuilt
+   from these figures (note 2.15), the comparator at new sizes (note
+   2.16) and the quantizer layout from its description, and the decks
+   gained the settings of note 3.20.
+
 
 4 Decoder logic
 ---------------
@@ -762,3 +802,41 @@ failed, the cause and the fix. Figures name the run that gave them.
    netlist change that takes the code 0 and 3 selects off the DAC nets
    with flip-flops of their own and drives the complements harder, and
    it comes with the settle bench under the chip's loads.
+
+5 Layout
+--------
+
+5.1 Quantizer drawn from the kit's PCells
+   ``layout/quantizer.py`` draws the quantizer in 131.3 x 79.0 um. The
+   three comparators stand side by side in one orientation, each in three
+   rows: the two input pairs interdigitated ABBA with a dummy at each
+   end, then the latch NMOS, tails, kickback devices and logic, then every
+   PMOS. The 34 ladder units stand upright in one string with the end
+   dummies shorted, and the 24 matrix cells form a regular array between
+   ladder and comparators, their PMOS in one well tied to TAP7 through its
+   own ntap row, apart from the AVDD wells. Each row has a tap at both
+   ends, and substrate tap rows run under the ladder and the matrix.
+   Nets run on Metal2 tracks in the channel below each row and on Metal3
+   columns across channels. ``signoff run signoff/quantizer.toml`` on the
+   released comparator gave no DRC error, an LVS match, 1139 fF of
+   extracted wiring, and the planted fault of two crossed ladder taps
+   caught by LVS. Its row judges comparator 0's threshold on the
+   extracted quantizer after the select step between codes 0 and 3, with
+   the comparators in reset, and gave at most 1.83 ns (ss_m20C_1v08)
+   against 2.5 ns.
+
+   The first passes failed DRC in these places, each mended in the
+   script: the ladder's pSD and EXTBlock 0.18 um apart at a 3.4 um pitch
+   (now 3.6 um), pSD between neighbouring matrix cells (one box now covers
+   the PMOS row), gate contacts outside the poly of 0.13 um fingers (the
+   strap now reaches 0.15 um past the outer contact), Metal2 track ends
+   short of the tap vias, short single-pin tracks, Via2 without Metal3
+   over it on pins, and wells of neighbouring comparators too close once
+   a comparator grew wider than a matrix group (the gap is now 2.5 um).
+   The comparators' bottom exits keep 1 um clear of the matrix's own
+   reference columns, which the script notes.
+
+   The offset and settle rows still simulate the schematic quantizer,
+   because ``signoff/ctdsm.toml`` gives it no layout yet. The extracted
+   quantizer in the modulator decks, and those rows on it with the
+   chip's loads, are still to come.
