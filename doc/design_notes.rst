@@ -276,8 +276,26 @@ failed, the cause and the fix. Figures name the run that gave them.
    1.87 and 0.95 ns at typ, ss_m20C_1v08, ss_85C_1v08 and ff_m20C_1v32,
    matrix_tau at most 0.347 ns (ss_m20C_1v08) and OTA2 at least
    293.6 MHz with 70.1 degrees of phase margin. The comparator has 28
-   transistors against 31 before. The CI run gives the figures of record
-   (README, section 2).
+   transistors against 31 before. The dc deck at ss_m20C_1v08 with the
+   50 ps cap ran through (0.651 % of full scale, 2.25 mW). The CI run
+   gives the figures of record (README, section 2).
+
+   The dummies cannot be left out here, as the lost fourth attempt had
+   done. With the tails split, the reference device on the higher tail
+   takes more channel charge than the other, and without dummies the
+   thresholds were pulled about 11 % towards zero with 1u tails and about
+   20 % with 4u tails. The matrix_tau row leaves room for no more than
+   2.5u, and its margin is thin (0.347 against 0.35 ns) before the
+   extracted wiring is added.
+
+   The offset bench starts each step with CLK low, which leaves the split
+   tails above their gates, a state that the comparator never reaches in
+   operation. The sigmas are not moved by it, but the sample means are:
+   without mismatch the bench gave 6.19, -2.63 and -11.45 mV at
+   ss_m20C_1v08, against 2.15, -1.28 and -4.77 mV from a copy that starts
+   with CLK high and runs one reset phase first, which agreed within
+   0.12 mV with a reference of two whole cycles at 5 ps steps. The loop
+   model will read the means, so the bench must change before then.
 
 3 Benches
 ---------
