@@ -100,7 +100,7 @@ Two commands do all set-up on a fresh machine, from the root of a clone:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | installs the Python packages, builds the decoder netlist from its RTL and runs `signoff run` on every configuration in `signoff/`, the main job |
+| `make signoff` | installs the Python packages, builds the decoder netlist from its RTL and the quantizer layout from its script, and runs `signoff run` on every configuration in `signoff/`, the main job |
 | `make test` | installs the Python packages, builds the decoder netlist and runs the unit tests of the measurement code and the loop model |
 
 `.ci/run` runs `make test`, then `make signoff`, and prints the open items
@@ -111,17 +111,20 @@ notes.
 | Command | What it runs |
 |---|---|
 | `make sweep` | the loop-coefficient sweep over RC products and loop delay (behavioural loop) |
-| `make perturbed` | the dc and sine decks with the clock, supply, tone phase and step cap perturbed |
+| `make perturbed` | 512-code copies of the sine deck at the four locked corners, as committed and with the clock duty, the clock edge and the tone phase perturbed, and copies of the dc deck, with the CPU time of each run |
 | `make range` | shortened sine decks at ss_85C_1v08 for the integrator peaks against amplitude and frequency |
 | `make crossed` | each block's shortest bench at the crossed corners of `signoff/studies/crossed.toml`, and the sine deck at ss_bcs_85C_1v08 |
 | `make logic` | the decoder testbench in Icarus, as the logic bench runs it |
 | `make flow` | the decoder through the stock OpenROAD flow, as the flow bench runs it |
+| `make layout` | the quantizer layout, `build/layout/quantizer.gds` |
+| `make picture` | `doc/quantizer_layout.png` from that layout |
 | `make pending` | the open items |
 
 The project needs these tools on the machine: `signoff`, the sign-off
 command that judges every row of the specification, ngspice 45 with the
 OSDI models of the kit, Yosys with read_slang, OpenROAD with the
-OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
+OpenROAD flow scripts under `$FLOW_HOME`, KLayout's Python module in
+the interpreter that `$PYTHON_EXE` names, the IHP SG13G2 kit under
 `$PDK_ROOT`, and Python 3. `.ci/run` installs Icarus Verilog from
 Debian where it is missing. The Makefile installs numpy, scipy, matplotlib
 and pytest from PyPI. Only a run whose last line reads `SIGNOFF PASS` is
@@ -136,12 +139,13 @@ The design is kept as follows.
 | `spice/` | one hand-written subcircuit a block: bias, ota1, ota2, loop_filter, dac, comparator, ladder, matrix, quantizer, clock_buffer, and the top level ctdsm |
 | `rtl/decoder.sv`, `rtl/synth.tcl` | compensation decoder and its Yosys mapping onto sg13g2_stdcell (`make decoder` writes `build/decoder/decoder.spice`) |
 | `rtl/decoder_tb.sv`, `rtl/decoder_tb.sh` | self-checking decoder testbench with its reset test |
-| `rtl/flow/` | ORFS configuration, constraints and slack report of the decoder (`ctdsm/flow.py` runs them into `build/flow`) |
+| `rtl/flow/` | ORFS configuration, constraints and slack report of the decoder, which place and route the project's own gate netlist (`ctdsm/flow.py` runs them into `build/flow`) |
+| `layout/` | KLayout script of the quantizer from the kit's PCells, and the script that draws its picture |
 | `benches/` | ngspice decks, one a bench, and the supply, reference and clock fixture of the modulator decks |
 | `ctdsm/` | measurement code of the benches (`python3 -m ctdsm.post`), the behavioural loop, the coefficient sweep and the studies |
-| `signoff/` | sign-off configuration, the locked limits, the pending list, and under `studies/` the crossed corners |
+| `signoff/` | sign-off configurations of the modulator (`ctdsm.toml`, kind models) and of the drawn quantizer (`quantizer.toml`, kind analog), the locked limits, the pending list, and under `studies/` the crossed corners |
 | `tests/` | unit tests, and planted faults under `tests/faults/` |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and the layout picture |
 
 ## 5 Open items
 
