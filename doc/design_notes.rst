@@ -702,6 +702,24 @@ failed, the cause and the fix. Figures name the run that gave them.
    started and stopped unfinished to free the machine, so the INT2 peak
    at that crossing is not known.
 
+   The OTA1 mend of note 2.15 holds every OTA1 row at these corners. With
+   the comparator of note 2.16, the benches that the comparator loads ran
+   again at the four crossed corners (``python3 -m ctdsm.studies crossed
+   --only`` on 4590b19), and every row was met:
+
+   ======================  ============  ===========  ===============  ================
+   Row                     ss_m20C_1v32  ff_85C_1v08  ss_bcs_85C_1v08  ff_wcs_m20C_1v32
+   ======================  ============  ===========  ===============  ================
+   threshold_settling, ns  1.235         1.324        1.780            1.148
+   matrix_tau, ns          0.276         0.220        0.279            0.264
+   ota2_ugb, MHz           349.6         452.6        388.5            419.6
+   ota2_pm, deg            76.8          71.8         72.6             76.0
+   ota2_cmfb_pm, deg       70.1          66.4         58.0             71.3
+   ======================  ============  ===========  ===============  ================
+
+   dac_edge_charge at ff_85C_1v08 and ss_bcs_85C_1v08 and the crossed
+   sine stay open.
+
 3.19 Split-tail comparator and OTA1 mend held back, then rebuilt
    A fourth comparator attempt, the OTA1 mend for 85 C and 1.08 V, and
    the drawn quantizer were built on the revisions 5901801 and 09b0619,
