@@ -769,6 +769,77 @@ failed, the cause and the fix. Figures name the run that gave them.
    gained the settings of note 3.20.
 
 
+3.20 Decks that run through: a 50 ps step cap and the pads' capacitance
+   The sine deck cut to 500 codes stopped with a time step too small at
+   ss_m20C_1v08 in six of six perturbed copies of the netlists of 89eb8e6
+   under gear with the 100 ps cap, and in six of the seven stops the
+   kit's rppd model warned of a Newton iterate beyond its vmax just before
+   the stop (design review, finding V1). The dc and sine decks now cap the step at
+   50 ps, and each pad of the package model carries 0.5 pF to the
+   substrate. Without it the node between a bond wire and its pad had no
+   capacitance, so its voltage followed every current step of the chip at
+   once. The dampers of note 3.16 were sized for 11 ohm in the same
+   change. Two 512-code copies at ss_m20C_1v08 with these settings on the
+   netlists of 89eb8e6 (as committed, and with the clock 1 ps late and
+   the tone 0.1 uV larger) ran through, 941 and 936 s of CPU each.
+
+   ``make perturbed`` on the netlists of 4590b19, those of the CI run of
+   f3cd056, runs 512-code copies of the sine deck (tone on bin 3, 32 plus
+   512 codes) at the four locked corners as committed and with three
+   changes each: the clock high time 10 % shorter (duty45), the clock
+   1 ps later with the tone 0.1 uV larger (late_clock), and the tone
+   60 degrees later (phase60). All 16 ran through, with no rppd vmax
+   warning inside any transient. The table gives the SNDR on transistors
+   and from the behavioural loop on the same record, the INT2 peak per
+   side, half its differential peak and its largest common-mode
+   excursion, and the CPU time of each run, taken with seven to fifteen
+   simulations on the eight cores.
+
+   ============  ============  ========  =========  ========  =========  =======  ======
+   Copy          Corner        SNDR, dB  Loop, dB   INT2, mV  Diff, mV   CM, mV   CPU, s
+   ============  ============  ========  =========  ========  =========  =======  ======
+   as committed  typ           71.3      75.5       263       172        97       1221
+   as committed  ss_m20C_1v08  70.2      75.5       213       154        69       1154
+   as committed  ss_85C_1v08   70.3      75.5       214       161        65       1123
+   as committed  ff_m20C_1v32  76.8      75.5       324       209        116      1330
+   duty45        typ           74.8      75.5       267       170        102      1246
+   duty45        ss_m20C_1v08  68.8      75.5       239       178        70       1162
+   duty45        ss_85C_1v08   68.3      75.5       203       146        66       1113
+   duty45        ff_m20C_1v32  75.1      75.5       328       203        128      1242
+   late_clock    typ           72.7      79.6       265       174        97       1126
+   late_clock    ss_m20C_1v08  70.2      79.6       214       155        69       1108
+   late_clock    ss_85C_1v08   72.5      79.6       214       161        65       1048
+   late_clock    ff_m20C_1v32  77.0      79.6       327       216        116      1227
+   phase60       typ           70.1      72.2       259       168        97       1108
+   phase60       ss_m20C_1v08  69.0      72.2       211       179        69       1071
+   phase60       ss_85C_1v08   70.1      72.2       196       142        65       850
+   phase60       ff_m20C_1v32  73.0      72.2       350       238        116      1027
+   ============  ============  ========  =========  ========  =========  =======  ======
+
+   Six copies of the dc deck ran through as well: the clock 1 ps late
+   with the input 0.1 uV higher at the four corners (0.391, 0.521, 0.521
+   and 0.651 % of full scale, 557, 520, 495 and 596 s of CPU), duty45 at
+   typ (0.391 %, 535 s) and both supplies 40 mV higher at ss_m20C_1v08
+   (0.781 %, 502 s).
+
+   The loop's own figure moves from 72.2 to 79.6 dB between copies that
+   differ by 1 ps of clock and 0.1 uV of tone, and the transistor figure
+   from 68.3 to 77.0 dB, so most of the spread that notes 3.12, 3.15 and
+   3.17 called numerical is the pattern noise of a second-order 2-bit
+   loop at this oversampling ratio, which a 512- or 1088-code record does
+   not average out. A change of a few dB in sndr_db is therefore not a
+   change of the circuit unless sndr_loop_db stays where it was.
+
+   The split-tail comparator kicks the OTA2 outputs harder in common mode
+   than the released one did. At ff_m20C_1v32 the common-mode excursion
+   reached 116 to 128 mV, so the per-side INT2 peak read 324 to 350 mV
+   with half the differential peak at 203 to 238 mV. The int2_swing row
+   is judged at typ alone (264.9 mV in the CI run of f3cd056), and these
+   copies print it as missed at ff_m20C_1v32 only because the study runs
+   the bench there. The OTA2 swing gain is characterised for differential
+   swing, so the common-mode kick does not by itself cost loop gain, but
+   it takes 0.1 V of the output range at that corner.
+
 4 Decoder logic
 ---------------
 

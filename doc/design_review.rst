@@ -379,3 +379,104 @@ on the modulator decks (design note 3.16), and the perturbed sine copies
 took 3933 to 4066 s each with ten to eighteen simulations on the
 machine. On a machine of two cores the run takes about half of the sum
 in wall time, and never less than the sine bench.
+
+6 Findings on the corners landing
+---------------------------------
+
+The design at 89eb8e6 was read as netlists and benches, its CI was
+repeated on two clean clones, and the whole modulator was run under
+conditions that no bench uses. The table gives each finding, its fix and
+the run that covers it. Figures come from the schematic unless the row
+says extracted, and from the model only where it says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 28 28 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, result
+   * - V1
+     - high
+     - The sine deck cut to 500 codes stopped with a time step too small
+       at ss_m20C_1v08 in six of six perturbed copies under gear with the
+       100 ps cap, with rppd vmax warnings just before each stop.
+     - The step cap is 50 ps in the dc and sine decks, and each pad of
+       the package model carries 0.5 pF, so that the node between a bond
+       wire and its pad has a capacitance of its own (design note 3.20).
+     - ``make perturbed`` on the netlists of the CI run of f3cd056
+       (design note 3.20): 16 sine copies of 512 codes, four at each
+       locked corner, and six dc copies all ran through, with no vmax
+       warning inside a transient. The CI run of f3cd056 ran the dc
+       deck at the four corners and the sine deck at typ.
+   * - V2
+     - high
+     - The settle bench loads each DAC net with one small inverter, and
+       the selects of codes 0 and 3 come from the DAC flip-flops' QN;
+       with both DAC receivers and 40 fF a net, settling at ss_m20C_1v08
+       rose from 1.84 to 2.07 ns.
+     - Not done yet. The same path sets the decoder's worst setup slack
+       (V3), and both wait for the netlist change that gives those
+       selects flip-flops of their own.
+     - Open. threshold_settling is met on the schematic with the present
+       settle bench (design note 2.16), not yet on the extracted
+       quantizer with the chip's loads.
+   * - V3
+     - medium
+     - The SDC gave every port 1 ns, and the flow synthesised the RTL
+       itself, so it routed 40 port buffers and other cells than the
+       simulated netlist.
+     - The chip's budget and port loads in the SDC, and the project's
+       gate netlist placed and routed as it is (design note 4.3).
+     - Flow bench: the routed cells equal ``decoder.spice`` (33 cells,
+       no clock tree cell), no route violation, hold +1.209 ns, setup
+       -0.364 ns at the slow library under the port loads, so
+       decoder_setup_slack is listed as missed.
+   * - V4
+     - medium
+     - The DAC switches move 0.50 to 1.23 ns after the register edge, a
+       loop delay of 0.60 to 0.75 Ts, past the 0.53 to 0.68 Ts that the
+       coefficients were chosen for.
+     - Not done yet. The sweep points at k0 = 0.75 with new ladder taps,
+       which changes the ladder, the matrix and the layout.
+     - ``python3 -m ctdsm.sweep --td 0.60 0.65 0.70 0.75`` (*model*,
+       ideal integrators): worst 59.2 dB at RC 0.80 with 0.75 Ts and at
+       least 65.5 dB at RC 0.90 to 1.22. With ``--k0 0.75`` the worst is
+       65.5 dB, at RC 1.22 with 0.70 Ts.
+   * - V5
+     - medium
+     - The decoupling dampers were 4.8 ohm, not 11 ohm, and the supply
+       impedance peaked at 68.7 ohm near 399 MHz.
+     - XRAV and XRDV 3.1 um long, 10.95 ohm at typ (design note 3.16).
+     - .ac of the package and decoupling at typ: 39.2 ohm near 413 MHz.
+       The dc and sine benches run with them.
+   * - V6
+     - low
+     - int1_swing and int2_swing took the per-side peak, which holds the
+       comparator kickback on the common mode.
+     - The sine bench prints half the differential peak and the largest
+       common-mode excursion beside each row.
+     - ``tests/test_post.py``, and the sine bench in CI.
+   * - V7
+     - medium
+     - Most of the spread of the transistor SNDR is the loop's own
+       pattern noise, not numerical error.
+     - The sine bench prints sndr_loop_db, the behavioural loop on the
+       same tone, phase and record, beside sndr_db.
+     - ``tests/test_post.py`` (tone amplitude and phase of the loop's
+       codes), the sine bench in CI and the perturbed copies.
+   * - V8
+     - medium
+     - README's results table mixed runs.
+     - The table now comes from one clean-clone run of one commit.
+     - README, section 2.
+   * - V9
+     - low
+     - The CPU figures of ci_cpu_budget were taken beside ten or more
+       other simulations.
+     - Measured on an otherwise idle machine.
+     - Open. The clean-clone CI of f3cd056 took 2580 s on eight cores,
+       but beside the perturbed study, so its CPU time is not a
+       measurement. ci_cpu_budget stays on the pending list.

@@ -18,7 +18,10 @@ the DACs, and through one buffer for each one-hot line and one for its
 complement, the 24 cells of the matrix. Each DAC bit enters its unit
 through a receiver inverter, so that its edges hardly follow the routed
 load. The IP carries 40 pF of decoupling on AVDD and on DVDD, half of each
-behind 11 ohm, against the resonance of the bond wires.
+behind 11 ohm, against the resonance of the bond wires. The three
+comparators are split-tail StrongARM latches, each input pair on a tail of
+its own. The quantizer, with its matrix and ladder, is drawn from the
+kit's PCells in 131.3 x 79.0 um (`doc/quantizer_layout.png`).
 
 ```
  VINP,VINN -- Rin --+-- INT1 (OTA1, C1) -- R12 --+-- INT2 (OTA2, C2) --+--> 3 comparators --+
@@ -34,18 +37,15 @@ behind 11 ohm, against the resonance of the bond wires.
 ## 2 Results
 
 The table below gives every row of the sign-off with its figures from
-one run of `.ci/run` on a clean clone of commit d8feed2, before the
-OTA2, bias, DAC, clock buffer and package changes of this revision. The
-rows changed since then name the bench run of this revision that gave
-their figures, and the design notes give the others (notes 2.8 and 2.11
-to 2.14, 3.14 to 3.18). Every analog figure comes from the schematic
-with estimated wire loads. The decoder's bench figures come from its
+one run of `.ci/run` on a clean clone of commit f3cd056 (2580 s on
+eight cores, SIGNOFF OPEN for the modulator and SIGNOFF PASS for the
+drawn quantizer). Every analog figure of the modulator comes from the
+schematic with estimated wire loads. The reference_settling row comes
+from the extracted quantizer. The decoder's bench figures come from its
 RTL with the kit's cell models in Icarus, and its slack and routing
-figures from the decoder routed by the OpenROAD flow, with the wire
-parasitics that the flow extracts. No analog block is drawn or
-extracted yet, and no figure comes from the loop model yet. The whole modulator runs on transistors at every corner in
-the DC bench and at the typical corner in the sine bench, behind a
-package model of its supplies. The rows of the project's own
+figures from the project's gate netlist placed and routed by the
+OpenROAD flow, with the wire parasitics that the flow extracts. No figure
+comes from the loop model yet. The rows of the project's own
 configuration follow the locked rows.
 
 | Row | Limit | typ | ss_m20C_1v08 | ss_85C_1v08 | ff_m20C_1v32 | Bench | Status |
@@ -53,46 +53,55 @@ configuration follow the locked rows.
 | sndr | ≥ 62 dB | | | | | model | not built, pending |
 | sndr_mismatch | ≥ 56 dB | | | | | model | not built, pending |
 | sndr_stretch | ≥ 68 dB | | | | | model | stretch, the model is not built |
-| sndr_transistor | ≥ 62 dB | 66.77 | | | | sine | met |
-| dc_error | ≤ 1 % FS | 0.391 | 0.521 | 0.391 | 0.651 | dc | met |
+| sndr_transistor | ≥ 62 dB | 66.80 | | | | sine | met |
+| dc_error | ≤ 1 % FS | 0.391 | 0.521 | 0.521 | 0.651 | dc | met |
 | model_agreement | ≤ 0.75 % FS | | | | | dc | not built, pending |
-| offset_sigma_1 | ≤ 6 mV | 5.17 (sigma, 30 samples) | | | | offset | met on the schematic |
-| offset_sigma_2 | ≤ 6 mV | 5.83 (sigma, 30 samples) | | | | offset | met on the schematic |
-| offset_sigma_3 | ≤ 6 mV | 7.11 (sigma, 30 samples) | | | | offset | missed, pending |
-| threshold_settling | ≤ 2.5 ns | 1.096 | 1.841 | 1.611 | 0.765 | settle | met on the schematic |
-| ota1_ugb | ≥ 400 MHz | 663.9 | 472.8 | 490.2 | 903.0 | ota1 | met |
-| ota1_pm | ≥ 55 deg | 76.0 | 78.0 | 79.4 | 71.7 | ota1 | met |
-| ota1_cmfb_pm | ≥ 55 deg | 66.1 | 68.1 | 65.2 | 64.6 | ota1 | met |
-| ota2_ugb | ≥ 250 MHz | 414.8 | 302.1 | 309.7 | 558.1 | ota2 | met |
-| ota2_pm | ≥ 55 deg | 77.8 | 78.7 | 80.2 | 75.2 | ota2 | met |
-| ota2_cmfb_pm | ≥ 55 deg | 69.5 | 71.0 | 68.1 | 68.4 | ota2 | met |
-| bias_startup | ≤ 2 us | 0.042 | 0.049 | 0.074 | 0.043 | startup | met |
-| power | ≤ 6 mW | 3.71 | | | | dc | met |
-| decoder_bench | ≤ 0 | 0 (4020 checks) | | | | logic | signoff sim on 2c2df84, met |
-| decoder_reset | ≤ 0 | 0 | | | | logic | signoff sim on 2c2df84, met |
-| decoder_setup_slack | ≥ 0 ns | 3.011 (slow library, 5 % derate) | | | | flow | signoff sim on 73454b6, met |
-| decoder_hold_slack | ≥ 0 ns | 1.010 (fast library, 5 % derate) | | | | flow | signoff sim on 73454b6, met |
-| decoder_route_violations | ≤ 0 | 0 | | | | flow | signoff sim on 73454b6, met |
-| ota1_swing_gain | ≥ 45 dB | 54.7 | 56.2 | 46.5 | 59.6 | ota1_swing | met |
-| ota2_swing_gain | ≥ 45 dB | 53.1 | 53.5 | 44.9 | 57.7 | ota2_swing | 54.16, 54.71, 47.86 and 58.01 dB after design note 2.8 (signoff sim on 43b8331), met |
-| matrix_tau | ≤ 0.35 ns | 0.244 | 0.339 | 0.292 | 0.217 | matrix | met |
-| dc_bias_settled | ≤ 2 mV | 0.122 | 0.212 | 0.321 | 0.038 | dc | met |
-| int2_swing | ≤ 300 mV | 259.3 | | | | sine | met |
-| int1_swing | ≤ 300 mV | 174.2 | | | | sine | met |
-| dac_edge_charge | ≤ 0.33 fC | 0.181 | 0.033 | 0.478 | 0.398 | dac_edges | signoff sim on b48d245, missed, pending |
-| dac_vrefp_supply_order | ≤ 100 uA | 70.0 | 64.0 | 62.9 | 79.2 | dac_static | signoff sim on b48d245, met |
-| dac_gain_match | ± 0.25 % | -0.077 | 0.146 | 0.107 | -0.190 | dac_static | signoff sim on b48d245, met |
-| dac1_unit0_mismatch | ≤ 0.12 % | 0.051 (sigma, 30 samples, 1.08 V, -20 C) | | | | dac_mismatch | signoff sim on b48d245, met |
-| dac1_unit1_mismatch | ≤ 0.12 % | 0.042 (sigma, 30 samples, 1.08 V, -20 C) | | | | dac_mismatch | signoff sim on b48d245, met |
-| dac1_unit2_mismatch | ≤ 0.12 % | 0.052 (sigma, 30 samples, 1.08 V, -20 C) | | | | dac_mismatch | signoff sim on b48d245, met |
+| offset_sigma_1 | ≤ 6 mV | 3.09 (sigma, 30 samples) | | | | offset | met on the schematic |
+| offset_sigma_2 | ≤ 6 mV | 3.74 (sigma, 30 samples) | | | | offset | met on the schematic |
+| offset_sigma_3 | ≤ 6 mV | 2.95 (sigma, 30 samples) | | | | offset | met on the schematic |
+| threshold_settling | ≤ 2.5 ns | 1.352 | 1.811 | 1.870 | 0.948 | settle | met on the schematic |
+| ota1_ugb | ≥ 400 MHz | 649.3 | 464.7 | 483.3 | 877.7 | ota1 | met |
+| ota1_pm | ≥ 55 deg | 74.6 | 76.9 | 78.1 | 70.1 | ota1 | met |
+| ota1_cmfb_pm | ≥ 55 deg | 68.0 | 69.9 | 67.3 | 66.6 | ota1 | met |
+| ota2_ugb | ≥ 250 MHz | 399.0 | 293.6 | 302.1 | 528.4 | ota2 | met |
+| ota2_pm | ≥ 55 deg | 73.8 | 75.6 | 77.1 | 70.1 | ota2 | met |
+| ota2_cmfb_pm | ≥ 55 deg | 68.4 | 70.0 | 67.2 | 67.0 | ota2 | met |
+| bias_startup | ≤ 2 us | 0.038 | 0.025 | 0.066 | 0.017 | startup | met |
+| power | ≤ 6 mW | 3.77 | | | | dc | met |
+| decoder_bench | ≤ 0 | 0 | | | | logic | met |
+| decoder_reset | ≤ 0 | 0 | | | | logic | met |
+| decoder_setup_slack | ≥ 0 ns | -0.364 (slow library, 5 % derate, port loads) | | | | flow | missed, pending (design note 4.3) |
+| decoder_hold_slack | ≥ 0 ns | 1.209 (fast library, 5 % derate) | | | | flow | met |
+| decoder_route_violations | ≤ 0 | 0 | | | | flow | met |
+| ota1_swing_gain | ≥ 45 dB | 56.5 | 58.6 | 49.7 | 60.8 | ota1_swing | met |
+| ota2_swing_gain | ≥ 45 dB | 54.2 | 54.7 | 47.9 | 58.0 | ota2_swing | met |
+| matrix_tau | ≤ 0.35 ns | 0.249 | 0.347 | 0.299 | 0.220 | matrix | met |
+| dc_bias_settled | ≤ 2 mV | 0.563 | 0.261 | 0.184 | 1.113 | dc | met |
+| int2_swing | ≤ 300 mV | 264.9 | | | | sine | met |
+| int1_swing | ≤ 300 mV | 190.0 | | | | sine | met |
+| dac_edge_charge | ≤ 0.33 fC | 0.182 | 0.181 | 0.477 | 0.399 | dac_edges | missed, pending |
+| dac_vrefp_supply_order | ≤ 100 uA | 70.0 | 64.0 | 62.9 | 79.2 | dac_static | met |
+| dac_gain_match | ± 0.25 % | -0.077 | 0.146 | 0.107 | -0.190 | dac_static | met |
+| dac1_unit0_mismatch | ≤ 0.12 % | 0.051 (sigma, 30 samples, 1.08 V, -20 C) | | | | dac_mismatch | met |
+| dac1_unit1_mismatch | ≤ 0.12 % | 0.042 (sigma, 30 samples, 1.08 V, -20 C) | | | | dac_mismatch | met |
+| dac1_unit2_mismatch | ≤ 0.12 % | 0.052 (sigma, 30 samples, 1.08 V, -20 C) | | | | dac_mismatch | met |
+| reference_settling (quantizer) | ≤ 2.5 ns | 0.975 | 1.825 | 1.595 | 0.645 | reference_settling | met on the extracted layout |
 
-The offset and settling rows of the specification judge the extracted
-quantizer, so they are met here on the schematic alone. The sine figure
-carries about 2.5 dB of numerical spread (design note 3.12). Tighter step
-control gave a higher figure in every run so far (66.77 dB at reltol 1e-3
-against 67.59 dB at 1e-4, with the netlists of e096380), which makes the
-CI figure probably, not provably, a lower bound. A run of the present
-netlists at a tighter tolerance has not been made (design note 3.17).
+The drawn quantizer (`signoff/quantizer.toml`) passed DRC with no error
+and LVS with 214 devices and 58 ports matched, holds 10372 um2 and
+1139 fF of extracted wiring, and its planted fault of two crossed ladder
+taps was caught by LVS. The offset and settle rows of the specification
+judge the extracted quantizer, so they are met here on the schematic
+alone.
+
+The transistor SNDR moves by a few dB with small changes of the
+simulation's path, and most of that spread is the loop's own pattern
+noise. The sine bench therefore prints, beside sndr_db, the behavioural
+loop's figure for the same tone, phase and record (sndr_loop_db), and
+the integrators' half differential peaks and common-mode excursions
+beside the per-side peaks of int1_swing and int2_swing. The perturbed
+512-code copies of design note 3.20 gave 68.3 to 77.0 dB on transistors
+against 72.2 to 79.6 dB from the loop on the same records.
 
 ## 3 Use
 
@@ -151,12 +160,12 @@ The design is kept as follows.
 
 Every figure not yet met, and every part of the specification not yet
 built, is listed in `signoff/pending` with its reason. On the schematic,
-offset_sigma_3 and the project row dac_edge_charge are missed, and at the
-crossed corners ota1_cmfb_pm, ota1_swing_gain and dac_edge_charge miss
-their limits at 85 C and 1.08 V (design note 3.18). CI runs past its CPU
-budget of 180 core-minutes and 60 for the sine bench, which takes more
-than 60 minutes of CPU under gear (design review, section 5). The
-flow bench adds about 2 minutes of CPU. The loop model, the quantizer
-layout and the datasheet are not built yet. The decoder's routed netlist comes from the flow's own synthesis
-and is not yet the gate netlist that the transistor benches simulate
-(design note 4.2).
+the project row dac_edge_charge is missed at ss_85C_1v08 and
+ff_m20C_1v32 (design note 2.12), and at the crossed corners
+dac_edge_charge misses its limit at 85 C and 1.08 V (design note 3.18).
+Under the chip's port loads the decoder misses its setup budget by
+0.364 ns at the slow library (design note 4.3). The offset and settle
+rows are not yet judged on the extracted quantizer with the chip's
+loads. The loop model, its rows and planted fault, and the datasheet are
+not built yet. The CPU time of CI has not yet been measured on an
+otherwise idle machine.
