@@ -28,8 +28,9 @@ UNCONSTRAINED_NS = 1e6
 PHYSICAL_CELLS = re.compile(r"sg13g2_(fill|decap|antenna|tap)\w*")
 
 # Clock tree synthesis names its buffers, delay buffers and dummy loads
-# with these prefixes. The clock net is skipped, so none is expected, and
-# any that appear are counted apart.
+# with these prefixes. The clock net is skipped, so none is expected. Any
+# that appear are reported apart and still count as a difference, because
+# the transistor benches do not simulate them.
 CLOCK_TREE_PREFIXES = ("clkbuf_", "clkload", "delaybuf_")
 
 DECLARATIONS = ("input", "output", "inout", "wire", "assign", "supply0", "supply1")
@@ -122,7 +123,8 @@ def verilog_cells(text):
     return cells, clock_tree
 
 
-def cell_differences(routed, expected):
+def cell_differences(routed, expected, clock_tree=None):
+    routed = routed + (clock_tree or Counter())
     return {cell: (routed[cell], expected[cell])
             for cell in sorted(routed.keys() | expected.keys())
             if routed[cell] != expected[cell]}
@@ -177,7 +179,7 @@ def main():
     for cell in sorted(routed.keys() | expected.keys()):
         print(f"# {cell}: {routed[cell]} routed, {expected[cell]} in the netlist")
     print(f"# clock tree cells added: {sum(clock_tree.values())}")
-    differences = cell_differences(routed, expected)
+    differences = cell_differences(routed, expected, clock_tree)
     if differences:
         listed = ", ".join(f"{cell} {count} against {netlist}"
                            for cell, (count, netlist) in differences.items())

@@ -102,6 +102,12 @@ def test_cell_lists_known_answer():
     assert flow.cell_differences(routed, flow.spice_cells(SPICE)) == {}
 
 
+def test_clock_tree_cells_differ():
+    routed, clock_tree = flow.verilog_cells(ROUTED)
+    assert flow.cell_differences(routed, flow.spice_cells(SPICE), clock_tree) == {
+        "sg13g2_buf_4": (3, 2), "sg13g2_inv_1": (2, 1)}
+
+
 def test_extra_routed_cell_differs():
     extra = ROUTED.replace("endmodule", " sg13g2_buf_1 input1 (.A(comp[0]),\n    .X(net1));\nendmodule")
     routed, _ = flow.verilog_cells(extra)
