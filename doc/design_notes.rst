@@ -271,7 +271,7 @@ failed, the cause and the fix. Figures name the run that gave them.
    and a 4u/0.18u latch PMOS. The wider tails draw more kickback, which
    the dummies null. The 6u latch PMOS of the earlier attempts left the
    OTA2 bench unable to hold the latches balanced at ff_m20C_1v32.
-   ``signoff sim`` of the released sizes gave offset sigmas of 3.09, 3.74
+   ``signoff sim`` on 2bab6c4 gave offset sigmas of 3.09, 3.74
    and 2.95 mV over 30 samples at typ, threshold settling of 1.35, 1.81,
    1.87 and 0.95 ns at typ, ss_m20C_1v08, ss_85C_1v08 and ff_m20C_1v32,
    matrix_tau at most 0.347 ns (ss_m20C_1v08) and OTA2 at least
@@ -924,10 +924,10 @@ failed, the cause and the fix. Figures name the run that gave them.
    own ntap row, apart from the AVDD wells. Each row has a tap at both
    ends, and substrate tap rows run under the ladder and the matrix.
    Nets run on Metal2 tracks in the channel below each row and on Metal3
-   columns across channels. ``signoff run signoff/quantizer.toml`` on the
-   released comparator gave no DRC error, an LVS match, 1139 fF of
-   extracted wiring, and the planted fault of two crossed ladder taps
-   caught by LVS. Its row judges comparator 0's threshold on the
+   columns across channels. ``signoff run signoff/quantizer.toml`` in the
+   clean-clone CI run of f3cd056 gave no DRC error, an LVS match of 214
+   devices and 58 ports, 1139 fF of extracted wiring, and the planted
+   fault of two crossed ladder taps caught by LVS. Its row judges comparator 0's threshold on the
    extracted quantizer after the select step between codes 0 and 3, with
    the comparators in reset, and gave at most 1.83 ns (ss_m20C_1v08)
    against 2.5 ns.
