@@ -616,7 +616,7 @@ failed, the cause and the fix. Figures name the run that gave them.
    ============  ========  =========  =========  ============
 
    The CPU times were taken with ten to eighteen simulations on the eight
-   cores, which inflates them (design review, section 5). The spread of
+   cores, which inflates them. The spread of
    3.1 dB over copies that differ by a few picoseconds or millivolts is
    the numerical spread of note 3.12, not a property of the circuit.
 

@@ -314,71 +314,59 @@ ota1_pm (13.8 deg at typ in a scratch copy).
 5 CPU time of the benches
 -------------------------
 
-The CPU time of every simulation of the clean-clone CI run of 46fb3dd was
-sampled from the process table every 20 s, so runs shorter than that are
-given from earlier timed runs. The first 25 minutes of that run shared the
-eight cores with four other simulations and a niced mismatch run, which
-inflates the times of that phase. The table gives the CPU time of a run
-and the number of runs that CI makes.
+The clean-clone CI run of d397eee ran alone on the eight cores and took
+1994 s. ``/usr/bin/time`` around the whole run counted 5657 s of user
+and 29 s of system time, 94.8 core-minutes against the budget of 180.
+The CPU time of each simulation was sampled from the process table every
+3 s, which accounts for 91 of those minutes. The table gives the CPU time
+of the runs of each bench and the number of runs that CI makes.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 20 20 40
 
    * - Bench
-     - CPU time a run
+     - CPU time
      - Runs in CI
      - Note
-   * - ota1, ota2
-     - 5 to 11 s
-     - 4 each, 4 more for the planted fault
-     - AC, four loop-gain analyses
-   * - ota1_swing, ota2_swing
-     - about 3 s
-     - 4 each
-     - DC sweep
-   * - startup
-     - about 3 s
+   * - sine
+     - 1943 s
+     - 1
+     - whole modulator, 5.625 us from the operating point, gear, 50 ps cap
+   * - dc
+     - 2179 s in all, 611 s at most
      - 4
-     - three cases to 1.01 ms
-   * - matrix
-     - about 5 s
-     - 4
-     - DC sweep of one switch
-   * - settle
-     - 84 to 159 s
-     - 4
-     - 76 ns, quantizer, decoder and clock buffer
+     - whole modulator, 1.66 us from a supply ramp
    * - offset
-     - 46 s a sample on average
+     - 641 s in all, 24 s at most
      - 30
-     - bisection, ten steps of one evaluation for each comparator
+     - bisection of each comparator's threshold
    * - dac_edges
-     - 148 to 167 s
+     - 301 s in all
      - 4
      - three wire loads behind a decoder flip-flop
-   * - dac_static, dac_mismatch
-     - a few seconds
-     - 4, and 30 samples
-     - DVDD ramp and DC operating points
-   * - dc
-     - 1091 to 1197 s
+   * - settle
+     - 210 s in all
      - 4
-     - whole modulator, 1.66 us from a supply ramp, gear
-   * - sine
-     - more than 3700 s
-     - 1
-     - whole modulator, 5.625 us from the operating point, gear
+     - quantizer, decoder and clock buffer
+   * - reference_settling
+     - 91 s in all
+     - 4
+     - extracted quantizer
+   * - ota1, ota2, swing, startup, matrix, dac_static, dac_mismatch, faults
+     - about 70 s in all
+     - 4 a corner bench, 30 samples
+     - AC, DC and short transients
+   * - flow, logic, layout
+     - about 30 s in all
+     - 1 each
+     - OpenROAD, Icarus and KLayout
 
-The runs add up to more than 180 minutes of CPU, the budget, and the
-sine bench, the longest, to more than 60 minutes, its limit, so the CPU
-budget is not met in this run. The whole CI run took more than 70 minutes
-on eight cores against an aim of 30, with the sine bench on the critical
-path. Gear costs 1.13 to 1.24 times the CPU of trap
-on the modulator decks (design note 3.16), and the perturbed sine copies
-took 3933 to 4066 s each with ten to eighteen simulations on the
-machine. On a machine of two cores the run takes about half of the sum
-in wall time, and never less than the sine bench.
+The sine bench, the longest, takes 32.4 minutes of CPU against its limit
+of 60. On a machine of two cores the run takes about half of the sum,
+near 48 minutes of wall time, inside the two hours. On eight cores the
+sine bench sets the wall time, and the aim of 30 minutes is missed by
+about 3 minutes.
 
 6 Findings on the corners landing
 ---------------------------------
@@ -477,6 +465,6 @@ says extracted, and from the model only where it says so.
      - The CPU figures of ci_cpu_budget were taken beside ten or more
        other simulations.
      - Measured on an otherwise idle machine.
-     - Open. The clean-clone CI of f3cd056 took 2580 s on eight cores,
-       but beside the perturbed study, so its CPU time is not a
-       measurement. ci_cpu_budget stays on the pending list.
+     - Section 5: the clean-clone CI of d397eee, alone on the machine,
+       took 94.8 core-minutes, the sine bench 32.4 minutes of them, so
+       ci_cpu_budget is met and off the pending list.

@@ -113,7 +113,10 @@ Two commands do all set-up on a fresh machine, from the root of a clone:
 | `make test` | installs the Python packages, builds the decoder netlist and runs the unit tests of the measurement code and the loop model |
 
 `.ci/run` runs `make test`, then `make signoff`, and prints the open items
-of `signoff/pending`. The studies below run outside CI, each writing
+of `signoff/pending`. Alone on eight cores the clean-clone run of d397eee
+took 1994 s and 94.8 core-minutes of CPU, the sine bench 32.4 of them
+(design review, section 5), so a machine of two cores needs about
+48 minutes. The studies below run outside CI, each writing
 `build/studies/NAME.txt`, and their figures are recorded in the design
 notes.
 
@@ -167,5 +170,4 @@ Under the chip's port loads the decoder misses its setup budget by
 0.364 ns at the slow library (design note 4.3). The offset and settle
 rows are not yet judged on the extracted quantizer with the chip's
 loads. The loop model, its rows and planted fault, and the datasheet are
-not built yet. The CPU time of CI has not yet been measured on an
-otherwise idle machine.
+not built yet.
