@@ -943,7 +943,29 @@ failed, the cause and the fix. Figures name the run that gave them.
    The comparators' bottom exits keep 1 um clear of the matrix's own
    reference columns, which the script notes.
 
-   The offset and settle rows still simulate the schematic quantizer,
-   because ``signoff/ctdsm.toml`` gives it no layout yet. The extracted
-   quantizer in the modulator decks, and those rows on it with the
-   chip's loads, are still to come.
+   The offset and settle rows of CI still simulate the schematic
+   quantizer, because ``signoff/ctdsm.toml`` gives it no layout yet.
+
+   Threshold settling fails on the extracted quantizer under the chip's
+   loads. At ss_m20C_1v08, with the extracted quantizer driven by the
+   decoder's gate netlist and the clock buffer, both DACs on the DAC
+   nets, the top level's 40 fF on each DAC net and 10 fF on each select,
+   the comparator inputs through 100 ohm a side and each code step held
+   four cycles, the thresholds of comparators 1 and 2 are not within
+   2 mV at the sampling edge, 2.5 ns after the register edge, on the
+   steps between codes 0 and 3. The schematic quantizer under the same
+   loads settles in time, and so does the extracted one with one
+   inverter on each DAC net; only the two together miss. The cause is
+   the path of decoder_setup_slack (note 4.3): the code 0 and 3 selects
+   come from the flip-flops that also drive the DAC nets, and reach the
+   matrix late. The settle bench drives the schematic quantizer with one
+   inverter on each DAC net, and the reference_settling row of the drawn
+   quantizer starts at the select buffer input, after that delay, so
+   neither shows the miss. The case was simulated with a deck that is
+   not committed, so no figure of it is given here; the settle bench
+   under these loads is to give them. The fix is the netlist change of
+   note 4.3. Until the settle bench carries the extracted quantizer and
+   these loads, the row stands in ``signoff/pending`` as
+   threshold_settling_extracted, because signoff fails a pending row
+   under which nothing fails, and the settle bench as it stands meets
+   ctdsm:spec:threshold_settling.

@@ -409,8 +409,9 @@ says extracted, and from the model only where it says so.
        (V3), and both wait for the netlist change that gives those
        selects flip-flops of their own.
      - Open. threshold_settling is met on the schematic with the present
-       settle bench (design note 2.16), not yet on the extracted
-       quantizer with the chip's loads.
+       settle bench (design note 2.16), and fails at ss_m20C_1v08 on the
+       extracted quantizer behind the decoder with the chip's DAC loads
+       (design note 5.1), listed as threshold_settling_extracted.
    * - V3
      - medium
      - The SDC gave every port 1 ns, and the flow synthesised the RTL

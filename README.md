@@ -4,7 +4,9 @@ A second-order, 2-bit continuous-time delta-sigma modulator for one receive
 channel of an ultrasound beamformer. It converts a 3 MHz band at 200 MS/s
 with 1.2 V sg13_lv devices of IHP SG13G2, for 62 dB SNDR on a -3 dBFS tone.
 Full scale is 1.0 Vpp differential from a bench reference, and the input
-range across the band is -2 dBFS (design note 3.14). Excess loop
+range across the band is -2 dBFS (design note 3.14). Each input drives
+10.0 kohm into a virtual ground, so a source resistance R a side lowers
+the gain by R / 10 kohm. The figures assume 50 ohm a side. Excess loop
 delay is compensated digitally: a reference-switching matrix moves the
 thresholds of the three comparators by half the previous output level, in
 place of the active adder ahead of the quantizer.
@@ -59,7 +61,7 @@ configuration follow the locked rows.
 | offset_sigma_1 | ≤ 6 mV | 3.09 (sigma, 30 samples) | | | | offset | met on the schematic |
 | offset_sigma_2 | ≤ 6 mV | 3.74 (sigma, 30 samples) | | | | offset | met on the schematic |
 | offset_sigma_3 | ≤ 6 mV | 2.95 (sigma, 30 samples) | | | | offset | met on the schematic |
-| threshold_settling | ≤ 2.5 ns | 1.352 | 1.811 | 1.870 | 0.948 | settle | met on the schematic |
+| threshold_settling | ≤ 2.5 ns | 1.352 | 1.811 | 1.870 | 0.948 | settle | met on the schematic; missed at ss_m20C_1v08 on the extracted quantizer behind the decoder with the top level's DAC loads, pending |
 | ota1_ugb | ≥ 400 MHz | 649.3 | 464.7 | 483.3 | 877.7 | ota1 | met |
 | ota1_pm | ≥ 55 deg | 74.6 | 76.9 | 78.1 | 70.1 | ota1 | met |
 | ota1_cmfb_pm | ≥ 55 deg | 68.0 | 69.9 | 67.3 | 66.6 | ota1 | met |
@@ -166,8 +168,10 @@ built, is listed in `signoff/pending` with its reason. On the schematic,
 the project row dac_edge_charge is missed at ss_85C_1v08 and
 ff_m20C_1v32 (design note 2.12), and at the crossed corners
 dac_edge_charge misses its limit at 85 C and 1.08 V (design note 3.18).
-Under the chip's port loads the decoder misses its setup budget by
-0.364 ns at the slow library (design note 4.3). The offset and settle
-rows are not yet judged on the extracted quantizer with the chip's
-loads. The loop model, its rows and planted fault, and the datasheet are
-not built yet.
+Under the chip's port loads the decoder misses its setup budget by 0.364
+ns at the slow library (design note 4.3). The settle row fails at
+ss_m20C_1v08 on the extracted quantizer with the chip's DAC loads, from
+the same late selects as decoder_setup_slack (design note 5.1), and is
+listed as threshold_settling_extracted. The offset rows are not yet
+judged on the extracted quantizer. The loop model, its rows and planted
+fault, and the datasheet are not built yet.
