@@ -6,10 +6,10 @@ with 1.2 V sg13_lv devices of IHP SG13G2, for 62 dB SNDR on a -3 dBFS tone.
 Full scale is 1.0 Vpp differential from a bench reference, and the input
 range across the band is -2 dBFS (design note 3.14). Each input drives
 10.0 kohm into a virtual ground, so a source resistance R a side lowers
-the gain by R / 10 kohm. The figures assume 50 ohm a side. Excess loop
-delay is compensated digitally: a reference-switching matrix moves the
-thresholds of the three comparators by half the previous output level, in
-place of the active adder ahead of the quantizer.
+the gain by R / 10 kohm. The dc and sine benches drive each input through
+50 ohm. Excess loop delay is compensated digitally: a reference-switching
+matrix moves the thresholds of the three comparators by half the previous
+output level, in place of the active adder ahead of the quantizer.
 
 ## 1 Block diagram
 
@@ -39,8 +39,9 @@ kit's PCells in 131.3 x 79.0 um (`doc/quantizer_layout.png`).
 ## 2 Results
 
 The table below gives every row of the sign-off with its figures from
-one run of `.ci/run` on a clean clone of commit f3cd056 (2580 s on
-eight cores, SIGNOFF OPEN for the modulator and SIGNOFF PASS for the
+one run of `.ci/run` on a clean clone of commit beb3829, with an empty
+HOME and its build folder kept for the figures of each corner (1792 s
+on eight cores, SIGNOFF OPEN for the modulator and SIGNOFF PASS for the
 drawn quantizer). Every analog figure of the modulator comes from the
 schematic with estimated wire loads. The reference_settling row comes
 from the extracted quantizer. The decoder's bench figures come from its
@@ -168,8 +169,8 @@ built, is listed in `signoff/pending` with its reason. On the schematic,
 the project row dac_edge_charge is missed at ss_85C_1v08 and
 ff_m20C_1v32 (design note 2.12), and at the crossed corners
 dac_edge_charge misses its limit at 85 C and 1.08 V (design note 3.18).
-Under the chip's port loads the decoder misses its setup budget by 0.364
-ns at the slow library (design note 4.3). The settle row fails at
+Under the chip's port loads the decoder misses its setup budget by
+0.364 ns at the slow library (design note 4.3). The settle row fails at
 ss_m20C_1v08 on the extracted quantizer with the chip's DAC loads, from
 the same late selects as decoder_setup_slack (design note 5.1), and is
 listed as threshold_settling_extracted. The offset rows are not yet
