@@ -63,7 +63,10 @@ JOBS ?= 4
 sweep: setup
 	$(PYTHON) -m ctdsm.sweep
 
-perturbed range crossed: setup decoder
+perturbed range: setup decoder
+	$(PYTHON) -m ctdsm.studies $@ -j $(JOBS)
+
+crossed: setup decoder layout
 	$(PYTHON) -m ctdsm.studies $@ -j $(JOBS)
 
 clean:

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 CONFIG  = "signoff/ctdsm.toml"
 CROSSED = "signoff/studies/crossed.toml"
+CROSSED_QUANTIZER = "signoff/studies/crossed_quantizer.toml"
 OUT     = "build/studies"
 
 # ---- Perturbations of the modulator decks ------------------------------
@@ -73,6 +74,8 @@ CROSSED_CORNERS = ["ss_m20C_1v32", "ff_85C_1v08", "ss_bcs_85C_1v08", "ff_wcs_m20
 CROSSED_BENCHES = ["ota1", "ota2", "ota1_swing", "ota2_swing", "startup", "matrix", "settle",
                    "dac_edges", "dac_static"]
 CROSSED_MODULATOR = [("sine", "ss_bcs_85C_1v08")]
+# The drawn quantizer's bench runs on its extracted netlist.
+CROSSED_DRAWN = ["reference_settling"]
 
 
 class StudyError(Exception):
@@ -182,6 +185,8 @@ def main(argv=None):
                     for corner in CROSSED_CORNERS for bench in CROSSED_BENCHES]
             jobs += [(f"{bench}-{corner}", CROSSED, bench, corner)
                      for bench, corner in CROSSED_MODULATOR]
+            jobs += [(f"{bench}-{corner}", CROSSED_QUANTIZER, bench, corner)
+                     for corner in CROSSED_CORNERS for bench in CROSSED_DRAWN]
     except (OSError, StudyError) as error:
         print(f"studies: {error}", file=sys.stderr)
         return 2

@@ -717,8 +717,65 @@ failed, the cause and the fix. Figures name the run that gave them.
    ota2_cmfb_pm, deg       70.1          66.4         58.0             71.3
    ======================  ============  ===========  ===============  ================
 
-   dac_edge_charge at ff_85C_1v08 and ss_bcs_85C_1v08 and the crossed
-   sine stay open.
+   ``make crossed`` on the netlists of 4590b19, those of the CI run of
+   beb3829, ran every bench of the study again (37 runs, six at a time
+   on the eight cores). The drawn quantizer's reference_settling bench
+   on its extracted netlist is now part of the study
+   (``signoff/studies/crossed_quantizer.toml``, the same four corners);
+   its four runs were started apart with ``--only``. All 41 ran through:
+
+   ============================  ================  ================  ================  ================
+   Row                           ss_m20C_1v32      ff_85C_1v08       ss_bcs_85C_1v08   ff_wcs_m20C_1v32
+   ============================  ================  ================  ================  ================
+   ota1_ugb, MHz                 572.0             732.1             613.1             721.1
+   ota1_pm, deg                  78.3              71.6              72.3              77.0
+   ota1_cmfb_pm, deg             69.5              66.5              57.5              70.6
+   ota2_ugb, MHz                 349.6             452.6             388.5             419.6
+   ota2_pm, deg                  76.8              71.8              72.6              76.0
+   ota2_cmfb_pm, deg             70.1              66.4              58.0              71.3
+   ota1_swing_gain, dB           65.8              47.0              48.4              61.5
+   ota2_swing_gain, dB           60.7              45.7              46.7              58.6
+   bias_startup, us              0.040             0.057             0.071             0.036
+   matrix_tau, ns                0.276             0.220             0.279             0.264
+   threshold_settling, ns        1.235             1.324             1.780             1.148
+   dac_edge_charge, fC           0.283             **1.120**         **0.599**         0.324
+   dac_vrefp_supply_order, uA    64.0              78.3              76.7              65.3
+   dac_gain_match, %             -0.054            -0.063            0.180             -0.195
+   reference_settling, ns        0.900             1.020             1.555             0.700
+   ============================  ================  ================  ================  ================
+
+   Every row is met except dac_edge_charge, whose figures at ff_85C_1v08
+   and ss_bcs_85C_1v08 are those of the first run, as the DAC and decoder
+   netlists are the same. At ff_85C_1v08 the charge grows from 0.431 fC
+   at 20 fF of DAC net wire to 1.120 fC at 80 fF, where the rising edge
+   arrives 34 ps before the falling one (847.6 against 882.0 ps): the
+   receiver threshold of note 2.12 is further from the level of equal
+   slopes at fast MOS and 85 C than at any locked corner. The row has
+   its three recorded attempts in note 2.12 and stays on the pending list
+   until the whole specification is built, so no fourth was made here.
+
+   The sine deck at ss_bcs_85C_1v08 ran to its end in 3051 s of CPU
+   (32.4 minutes at typ in CI): sndr_db 69.4 dB against 71.9 dB from the
+   behavioural loop on the same record, INT1 243.6 mV per side, and INT2
+   **304.4 mV** per side against the 300 mV of int2_swing, which CI
+   judges at typ alone. The INT2 half differential peak was 264.7 mV and
+   the common-mode excursion 56.7 mV. Read from the deck's waveform at
+   its 50 ps print step, the per-side peak is a spike on the common mode:
+   about 0.5 ns after every rising clock edge of the record the common
+   mode dips by 43.0 to 55.6 mV, and after every falling edge it rises by
+   42.3 to 56.7 mV, and INT2 is above 300 mV a side for 0.006 % of the
+   time (eight printed points). At the rising clock edges, where the
+   comparators sample, the largest per-side value is 252.3 mV with the
+   common mode between -10.0 and -4.7 mV. The timing points to the three
+   comparators' input pairs, which form their channels from INP and INN
+   when CLK rises and give the charge back in reset; this was read from
+   the waveform and not isolated in a bench of its own. Note 3.20 gave
+   the common-mode kick as the cause of the 324 to 350 mV of the 512-code
+   copies at ff_m20C_1v32. It is not mended. The mend in view is on the
+   comparator's input side, dummies that give back the input pairs'
+   channel charge as XMKP and XMKN do for the reference pairs; it changes
+   the OTA2 load, the drawn quantizer and every row that the comparator
+   bears on. The case stands in the pending list as crossed_int2_swing.
 
 3.19 Split-tail comparator and OTA1 mend held back, then rebuilt
    A fourth comparator attempt, the OTA1 mend for 85 C and 1.08 V, and

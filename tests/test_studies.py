@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------
-# test_studies.py      Deck edits of the perturbed and range studies
+# test_studies.py      Deck edits of the perturbed and range studies, and the
+#                      crossed corners
 # ----------------------------------------------------------------------
 import os
+import tomllib
 
 import pytest
 
@@ -112,3 +114,14 @@ def test_simulate_times_the_run(project, monkeypatch):
     label, status, detail, cpu = studies.simulate(("case-dc-typ", "x.toml", "dc", "typ"))
     assert (status, detail) == ("ran through", "power_mw=3.79, error_pct=0.52")
     assert 0.25 < cpu < 3
+
+
+# ---- Crossed corners -----------------------------------------------------
+def test_drawn_quantizer_crosses_the_same_corners():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    corners = {}
+    for path in (studies.CROSSED, studies.CROSSED_QUANTIZER):
+        with open(os.path.join(root, path), "rb") as handle:
+            corners[path] = tomllib.load(handle)["corner"]
+        assert [corner["name"] for corner in corners[path]] == studies.CROSSED_CORNERS
+    assert corners[studies.CROSSED] == corners[studies.CROSSED_QUANTIZER]

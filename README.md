@@ -128,7 +128,7 @@ notes.
 | `make sweep` | the loop-coefficient sweep over RC products and loop delay (behavioural loop) |
 | `make perturbed` | 512-code copies of the sine deck at the four locked corners, as committed and with the clock duty, the clock edge and the tone phase perturbed, and copies of the dc deck, with the CPU time of each run |
 | `make range` | shortened sine decks at ss_85C_1v08 for the integrator peaks against amplitude and frequency |
-| `make crossed` | each block's shortest bench at the crossed corners of `signoff/studies/crossed.toml`, and the sine deck at ss_bcs_85C_1v08 |
+| `make crossed` | each block's shortest bench at the crossed corners of `signoff/studies/crossed.toml`, the sine deck at ss_bcs_85C_1v08, and the drawn quantizer's reference_settling bench on its extracted netlist at the same corners (`signoff/studies/crossed_quantizer.toml`) |
 | `make logic` | the decoder testbench in Icarus, as the logic bench runs it |
 | `make flow` | the decoder through the stock OpenROAD flow, as the flow bench runs it |
 | `make layout` | the quantizer layout, `build/layout/quantizer.gds` |
@@ -167,8 +167,11 @@ The design is kept as follows.
 Every figure not yet met, and every part of the specification not yet
 built, is listed in `signoff/pending` with its reason. On the schematic,
 the project row dac_edge_charge is missed at ss_85C_1v08 and
-ff_m20C_1v32 (design note 2.12), and at the crossed corners
-dac_edge_charge misses its limit at 85 C and 1.08 V (design note 3.18).
+ff_m20C_1v32 (design note 2.12). At the crossed corners, outside CI,
+dac_edge_charge misses its limit at 85 C and 1.08 V, and the sine deck
+at ss_bcs_85C_1v08 takes INT2 to 304.4 mV a side against the 300 mV of
+int2_swing for under a nanosecond after the clock edges (design note
+3.18); every other row of the study is met there.
 Under the chip's port loads the decoder misses its setup budget by
 0.364 ns at the slow library (design note 4.3). The settle row fails at
 ss_m20C_1v08 on the extracted quantizer with the chip's DAC loads, from
