@@ -368,6 +368,23 @@ near 48 minutes of wall time, inside the two hours. On eight cores the
 sine bench sets the wall time, and the aim of 30 minutes is missed by
 about 3 minutes.
 
+The same decks, on the netlists of 4590b19 as in the run of d397eee,
+ran as the clean-clone ``.ci/run`` of 93dd054 alone on the eight cores
+of another machine (an empty HOME, nothing else running). It took
+3973 s, and ``/usr/bin/time`` counted 11229 s of user and 46 s of system
+time, 187.9 core-minutes. The process-table samples every 3 s give the
+sine bench 3877 s (64.6 minutes), the dc bench 4411 s in all and 1272 s
+at most, the offset bench 1194 s, dac_edges 648 s, settle 436 s and
+reference_settling 216 s: each about twice its figure above, with the
+same sndr_transistor (66.797 dB) and dc_error (0.391 to 0.651 %). On
+that machine the budget is missed, 187.9 against 180 core-minutes and
+64.6 against 60 minutes for the sine bench, and ci_cpu_budget stands
+in the pending list again. Two cores of that speed would take about
+half the sum, near 95 minutes, inside the two hours (an estimate: no
+run on two cores was made). The budget's figures depend on the
+machine, and neither run is taken as the one that holds; the cost of
+the dc and sine decks has not been cut.
+
 6 Findings on the corners landing
 ---------------------------------
 
@@ -467,5 +484,6 @@ says extracted, and from the model only where it says so.
        other simulations.
      - Measured on an otherwise idle machine.
      - Section 5: the clean-clone CI of d397eee, alone on the machine,
-       took 94.8 core-minutes, the sine bench 32.4 minutes of them, so
-       ci_cpu_budget is met and off the pending list.
+       took 94.8 core-minutes, the sine bench 32.4 minutes of them. The
+       clean-clone CI of 93dd054, alone on another machine, took 187.9
+       and 64.6, so ci_cpu_budget is on the pending list again.

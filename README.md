@@ -119,7 +119,11 @@ Two commands do all set-up on a fresh machine, from the root of a clone:
 of `signoff/pending`. Alone on eight cores the clean-clone run of d397eee
 took 1994 s and 94.8 core-minutes of CPU, the sine bench 32.4 of them
 (design review, section 5), so a machine of two cores needs about
-48 minutes. The studies below run outside CI, each writing
+48 minutes. The same decks on another machine took 3973 s and
+187.9 core-minutes, the sine bench 64.6 of them, which misses the budget
+of 180 core-minutes and 60 for the longest bench; a machine of two cores
+of that speed needs about 95 minutes, and the row ci_cpu_budget is on
+the pending list. The studies below run outside CI, each writing
 `build/studies/NAME.txt`, and their figures are recorded in the design
 notes.
 
