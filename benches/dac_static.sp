@@ -43,9 +43,11 @@ XRU     MREFP MRU AVSS rppd w=2e-6 l=230.5e-6
 VMRU    MRU  0 0.6
 
 * input path of the first integrator at full scale, other nodes at VCM
+* The reset gates see RST_N high and wells on DVDD, which this deck has
+* in place of AVDD; both ends of each gate are held at VCM.
 VINP    MINP 0 0.85
 VINN    MINN 0 0.35
-XFILT   MINP MINN MS1P MS1N MO1P MO1N MS2P MS2N MO2P MO2N AVSS loop_filter
+XFILT   MINP MINN MS1P MS1N MO1P MO1N MS2P MS2N MO2P MO2N DVDD DVDD AVSS DVDD DVSS loop_filter
 VMS1P   MS1P 0 0.6
 VMS1N   MS1N 0 0.6
 VMO1P   MO1P 0 0.6

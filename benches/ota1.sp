@@ -32,7 +32,7 @@ VINN    INNS  0 {0.6 - vin_side}
 RINN    INNS  VINN 50
 
 * ---- Loop filter and DACs at code 2 -----------------------------------
-XFILT   VINP VINN S1P S1N O1P O1N S2P S2N O2P O2N AVSS loop_filter
+XFILT   VINP VINN S1P S1N O1P O1N S2P S2N O2P O2N DVDD AVDDQ AVSS DVDD DVSS loop_filter
 XDAC1   DVDD DVDD DVSS S1P S1N VREFP VREFN DVDD DVSS AVSS dac rw=2e-6   rl=230.5e-6
 XDAC2   DVDD DVDD DVSS S2P S2N VREFP VREFN DVDD DVSS AVSS dac rw=0.5e-6 rl=147e-6
 

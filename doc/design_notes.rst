@@ -297,6 +297,66 @@ failed, the cause and the fix. Figures name the run that gave them.
    0.12 mV with a reference of two whole cycles at 5 ps steps. The loop
    model will read the means, so the bench must change before then.
 
+2.17 Integrators railed in reset
+   With slow transistors and passives at 1.32 V the dc deck missed
+   dc_error. ``signoff sim`` of the dc bench on the netlists of aefae3f
+   at ss_m20C_1v08 and ss_85C_1v08, with AVDD and DVDD at 1.32 V, gave
+   1.042 % of full scale at both, against 1 %. No locked corner has slow
+   transistors at 1.32 V, so CI had not run the case; the project row
+   dc_error_slow_1v32 runs it now.
+
+   The decoder holds code 3 in reset, so both DACs fed their full
+   positive level against the half-scale input and both integrators ran
+   into the rails: at the release INT1 stood at -1.11 to -1.17 V and INT2
+   at -1.29 to -1.30 V differential. After the release the loop gave code
+   0 for 11 cycles and code 3 for 19 while the integrators came back, then
+   five codes of 1 from cycle 31, inside the window of 256 codes that
+   opens at cycle 32. From cycle 40 on the mean was within 0.52 %. The
+   recovery grows with the railed swing, so with the supply.
+
+   The fix, the first attempt, is a transmission gate across each of the
+   four integrating capacitors (NMOS 8 um and PMOS 16 um at 0.13 um),
+   closed while RST_N is low through a receiver of two inverters. In
+   reset each OTA rests in unity feedback at VCM and carries the input and
+   DAC current through its gate, so the state at the release is set by
+   the gate's resistance, not by the length of the reset. At
+   ss_m20C_1v08 (1.08 V), where both devices of a gate have the least
+   overdrive, it is 7.3 kohm small-signal, and INT1 stood at 76 mV
+   differential at the release; at every other crossing below, within
+   31 mV. The gates' junctions load each summing node: by ``signoff sim``
+   of the ota1, ota2 and dac_static benches at the four locked corners,
+   OTA1's UGB fell from 649.3 to 640.3 MHz at typ and its phase margin
+   from 74.6 to 73.8 degrees, OTA2's UGB from 399.0 to 389.6 MHz, every
+   row met, and dac_static did not move.
+
+   ``signoff sim`` of the dc bench with the gates, at each crossing of
+   process, supply and temperature, gave the figures below (schematic,
+   estimated wire loads). At every crossing the codes after the release
+   read 3, 0, 1 and then the settled pattern of codes 2 and 3, so the
+   loop leaves its reset state by the fourth code. The last two rows hold
+   RST_N low for 401.25 ns in place of 201.25 ns, in a copy of the deck
+   run to 1.86 us.
+
+   =========  =======  ======  ===================  =================
+   Process    Supply   Temp    dc_error, % FS       INT1 at release
+   =========  =======  ======  ===================  =================
+   tt         1.20 V   27 C    0.651                -15 mV
+   tt         1.08 V   -20 C   0.651                -31 mV
+   tt         1.08 V   85 C    0.651                -17 mV
+   tt         1.32 V   -20 C   0.651                -9 mV
+   tt         1.32 V   85 C    0.651                -7 mV
+   ss, wcs    1.08 V   -20 C   0.521                -76 mV
+   ss, wcs    1.08 V   85 C    0.521                -31 mV
+   ss, wcs    1.32 V   -20 C   0.521                -14 mV
+   ss, wcs    1.32 V   85 C    0.521                -10 mV
+   ff, bcs    1.08 V   -20 C   0.521                -16 mV
+   ff, bcs    1.08 V   85 C    0.651                -11 mV
+   ff, bcs    1.32 V   -20 C   0.521                -6 mV
+   ff, bcs    1.32 V   85 C    0.651                -5 mV
+   ss, wcs    1.32 V   -20 C   0.521 (long reset)   -14 mV
+   ss, wcs    1.32 V   85 C    0.521 (long reset)   -10 mV
+   =========  =======  ======  ===================  =================
+
 3 Benches
 ---------
 

@@ -487,3 +487,9 @@ says extracted, and from the model only where it says so.
        took 94.8 core-minutes, the sine bench 32.4 minutes of them. The
        clean-clone CI of 93dd054, alone on another machine, took 187.9
        and 64.6, so ci_cpu_budget is on the pending list again.
+   * - V10
+     - high
+     - Slow transistors at 1.32 V: the integrators railed in reset, and
+       dc_error reached 1.042 %.
+     - Reset gates across the integrating capacitors (design note 2.17).
+     - Row dc_error_slow_1v32 in CI; 0.521 % by ``signoff sim``.

@@ -6,7 +6,7 @@
 
 * bias and loop filter
 XBIAS  IBOTA1 IBOTA2 AVDD AVSS                          bias
-XFILT  VINP VINN S1P S1N O1P O1N S2P S2N O2P O2N AVSS   loop_filter
+XFILT  VINP VINN S1P S1N O1P O1N S2P S2N O2P O2N RST_N AVDD AVSS DVDD DVSS loop_filter
 XOTA1  S1P S1N O1P O1N VCM IBOTA1 AVDD AVSS             ota1
 XOTA2  S2P S2N O2P O2N VCM IBOTA2 AVDD AVSS             ota2
 

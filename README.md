@@ -14,10 +14,13 @@ output level, in place of the active adder ahead of the quantizer.
 ## 1 Block diagram
 
 The loop filter is a cascade of two active-RC integrators with
-switched-resistor feedback DACs and one resonator resistor. The decoder
-registers the code on the falling clock edge in five flip-flops and drives
-the DACs, and through one buffer for each one-hot line and one for its
-complement, the 24 cells of the matrix. Each DAC bit enters its unit
+switched-resistor feedback DACs and one resonator resistor. While RST_N
+is low a transmission gate across each integrating capacitor holds both
+integrators at rest, so that after a reset of any length the loop starts
+from an empty filter and leaves the reset code within a few cycles. The
+decoder registers the code on the falling clock edge in five flip-flops
+and drives the DACs, and through one buffer for each one-hot line and one
+for its complement, the 24 cells of the matrix. Each DAC bit enters its unit
 through a receiver inverter, so that its edges hardly follow the routed
 load. The IP carries 40 pF of decoupling on AVDD and on DVDD, half of each
 behind 11 ohm, against the resonance of the bond wires. The three
@@ -34,6 +37,7 @@ kit's PCells in 131.3 x 79.0 um (`doc/quantizer_layout.png`).
                     +---------- DAC[2:0] ---------+-------- decoder (CLKB) ----+ <-----------+
                                                               |
  CLK --> clock buffer --> CLKC (comparators), CLKB (decoder)  +--> DOUT[1:0]
+ RST_N --> decoder (reset code 3), reset gates across C1 and C2
 ```
 
 ## 2 Results
@@ -42,7 +46,12 @@ The table below gives every row of the sign-off with its figures from
 one run of `.ci/run` on a clean clone of commit beb3829, with an empty
 HOME and its build folder kept for the figures of each corner (1792 s
 on eight cores, SIGNOFF OPEN for the modulator and SIGNOFF PASS for the
-drawn quantizer). Every analog figure of the modulator comes from the
+drawn quantizer), except the rows of the benches that hold the loop
+filter (ota1, ota2, dac_static and dc), whose figures come from
+`signoff sim` of those benches on the present netlists, with the reset
+gates of the integrators (design note 2.17). The sine rows
+(sndr_transistor, int1_swing and int2_swing) are still those of beb3829,
+before the gates. Every analog figure of the modulator comes from the
 schematic with estimated wire loads. The reference_settling row comes
 from the extracted quantizer. The decoder's bench figures come from its
 RTL with the kit's cell models in Icarus, and its slack and routing
@@ -57,18 +66,18 @@ configuration follow the locked rows.
 | sndr_mismatch | ≥ 56 dB | | | | | model | not built, pending |
 | sndr_stretch | ≥ 68 dB | | | | | model | stretch, the model is not built |
 | sndr_transistor | ≥ 62 dB | 66.80 | | | | sine | met |
-| dc_error | ≤ 1 % FS | 0.391 | 0.521 | 0.521 | 0.651 | dc | met |
+| dc_error | ≤ 1 % FS | 0.651 | 0.521 | 0.521 | 0.521 | dc | met |
 | model_agreement | ≤ 0.75 % FS | | | | | dc | not built, pending |
 | offset_sigma_1 | ≤ 6 mV | 3.09 (sigma, 30 samples) | | | | offset | met on the schematic |
 | offset_sigma_2 | ≤ 6 mV | 3.74 (sigma, 30 samples) | | | | offset | met on the schematic |
 | offset_sigma_3 | ≤ 6 mV | 2.95 (sigma, 30 samples) | | | | offset | met on the schematic |
 | threshold_settling | ≤ 2.5 ns | 1.352 | 1.811 | 1.870 | 0.948 | settle | met on the schematic; missed at ss_m20C_1v08 on the extracted quantizer behind the decoder with the top level's DAC loads, pending |
-| ota1_ugb | ≥ 400 MHz | 649.3 | 464.7 | 483.3 | 877.7 | ota1 | met |
-| ota1_pm | ≥ 55 deg | 74.6 | 76.9 | 78.1 | 70.1 | ota1 | met |
-| ota1_cmfb_pm | ≥ 55 deg | 68.0 | 69.9 | 67.3 | 66.6 | ota1 | met |
-| ota2_ugb | ≥ 250 MHz | 399.0 | 293.6 | 302.1 | 528.4 | ota2 | met |
-| ota2_pm | ≥ 55 deg | 73.8 | 75.6 | 77.1 | 70.1 | ota2 | met |
-| ota2_cmfb_pm | ≥ 55 deg | 68.4 | 70.0 | 67.2 | 67.0 | ota2 | met |
+| ota1_ugb | ≥ 400 MHz | 640.3 | 459.2 | 477.5 | 863.7 | ota1 | met |
+| ota1_pm | ≥ 55 deg | 73.8 | 76.2 | 77.4 | 69.3 | ota1 | met |
+| ota1_cmfb_pm | ≥ 55 deg | 68.1 | 69.9 | 67.4 | 66.7 | ota1 | met |
+| ota2_ugb | ≥ 250 MHz | 389.6 | 287.2 | 295.5 | 514.4 | ota2 | met |
+| ota2_pm | ≥ 55 deg | 73.4 | 75.2 | 76.7 | 69.6 | ota2 | met |
+| ota2_cmfb_pm | ≥ 55 deg | 68.5 | 70.2 | 67.5 | 67.1 | ota2 | met |
 | bias_startup | ≤ 2 us | 0.038 | 0.025 | 0.066 | 0.017 | startup | met |
 | power | ≤ 6 mW | 3.77 | | | | dc | met |
 | decoder_bench | ≤ 0 | 0 | | | | logic | met |
@@ -79,7 +88,8 @@ configuration follow the locked rows.
 | ota1_swing_gain | ≥ 45 dB | 56.5 | 58.6 | 49.7 | 60.8 | ota1_swing | met |
 | ota2_swing_gain | ≥ 45 dB | 54.2 | 54.7 | 47.9 | 58.0 | ota2_swing | met |
 | matrix_tau | ≤ 0.35 ns | 0.249 | 0.347 | 0.299 | 0.220 | matrix | met |
-| dc_bias_settled | ≤ 2 mV | 0.563 | 0.261 | 0.184 | 1.113 | dc | met |
+| dc_error_slow_1v32 | ≤ 1 % FS | | 0.521 (1.32 V) | 0.521 (1.32 V) | | dc | met |
+| dc_bias_settled | ≤ 2 mV | 0.767 | 0.070 | 0.403 | 0.307 | dc | met |
 | int2_swing | ≤ 300 mV | 264.9 | | | | sine | met |
 | int1_swing | ≤ 300 mV | 190.0 | | | | sine | met |
 | dac_edge_charge | ≤ 0.33 fC | 0.182 | 0.181 | 0.477 | 0.399 | dac_edges | missed, pending |
