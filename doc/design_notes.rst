@@ -327,7 +327,12 @@ failed, the cause and the fix. Figures name the run that gave them.
    of the ota1, ota2 and dac_static benches at the four locked corners,
    OTA1's UGB fell from 649.3 to 640.3 MHz at typ and its phase margin
    from 74.6 to 73.8 degrees, OTA2's UGB from 399.0 to 389.6 MHz, every
-   row met, and dac_static did not move.
+   row met, and dac_static did not move. The same benches at the four
+   crossed corners of note 3.18 met every row, the least CMFB margin
+   57.7 degrees for OTA1 at ss_bcs_85C_1v08. The sine deck at typ,
+   which starts from its operating point with RST_N low and so now from
+   an empty filter, gave 68.4 dB (71.9 dB from the behavioural loop on
+   the same record), INT1 186.1 mV and INT2 257.4 mV a side.
 
    ``signoff sim`` of the dc bench with the gates, at each crossing of
    process, supply and temperature, gave the figures below (schematic,

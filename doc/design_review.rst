@@ -369,8 +369,9 @@ sine bench sets the wall time, and the aim of 30 minutes is missed by
 about 3 minutes.
 
 The same decks, on the netlists of 4590b19 as in the run of d397eee,
-ran as the clean-clone ``.ci/run`` of 93dd054 alone on the eight cores
-of another machine (an empty HOME, nothing else running). It took
+ran as ``.ci/run`` in a clone of 93dd054 made by hand and run as CI
+runs it, alone on the eight cores of another machine (an empty HOME,
+CI=true, nothing else running). It took
 3973 s, and ``/usr/bin/time`` counted 11229 s of user and 46 s of system
 time, 187.9 core-minutes. The process-table samples every 3 s give the
 sine bench 3877 s (64.6 minutes), the dc bench 4411 s in all and 1272 s
@@ -383,7 +384,11 @@ in the pending list again. Two cores of that speed would take about
 half the sum, near 95 minutes, inside the two hours (an estimate: no
 run on two cores was made). The budget's figures depend on the
 machine, and neither run is taken as the one that holds; the cost of
-the dc and sine decks has not been cut.
+the dc and sine decks has not been cut. Since 5d247d5 CI runs the dc
+deck at two more corners for the row dc_error_slow_1v32, about 18
+minutes of one core each by the wall clock of the one-thread runs of
+design note 2.17, which ran beside seven others; CI with them has not
+been timed alone.
 
 6 Findings on the corners landing
 ---------------------------------
@@ -485,11 +490,12 @@ says extracted, and from the model only where it says so.
      - Measured on an otherwise idle machine.
      - Section 5: the clean-clone CI of d397eee, alone on the machine,
        took 94.8 core-minutes, the sine bench 32.4 minutes of them. The
-       clean-clone CI of 93dd054, alone on another machine, took 187.9
-       and 64.6, so ci_cpu_budget is on the pending list again.
+       CI of a clone of 93dd054, made by hand and run as CI runs it
+       alone on another machine, took 187.9 and 64.6, so ci_cpu_budget
+       is on the pending list again.
    * - V10
      - high
      - Slow transistors at 1.32 V: the integrators railed in reset, and
        dc_error reached 1.042 %.
      - Reset gates across the integrating capacitors (design note 2.17).
-     - Row dc_error_slow_1v32 in CI; 0.521 % by ``signoff sim``.
+     - Row dc_error_slow_1v32: 0.521 % in the clean-clone CI of 5d247d5.

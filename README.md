@@ -42,16 +42,17 @@ kit's PCells in 131.3 x 79.0 um (`doc/quantizer_layout.png`).
 
 ## 2 Results
 
-The table below gives every row of the sign-off with its figures from
-one run of `.ci/run` on a clean clone of commit beb3829, with an empty
-HOME and its build folder kept for the figures of each corner (1792 s
-on eight cores, SIGNOFF OPEN for the modulator and SIGNOFF PASS for the
-drawn quantizer), except the rows of the benches that hold the loop
-filter (ota1, ota2, dac_static and dc), whose figures come from
-`signoff sim` of those benches on the present netlists, with the reset
-gates of the integrators (design note 2.17). The sine rows
-(sndr_transistor, int1_swing and int2_swing) are still those of beb3829,
-before the gates. Every analog figure of the modulator comes from the
+The table below gives every row of the sign-off. Its figures are those
+of one run of `.ci/run` on a clean clone of commit 5d247d5, with an empty
+HOME (2487 s on eight cores, SIGNOFF OPEN for the modulator with 30 of
+35 rows passed and every failure on the pending list, SIGNOFF PASS for
+the drawn quantizer). That run's report keeps each row's worst figure
+and the range over its corners, and each of those figures is in the
+table. The figures at the other corners come from the same decks on the
+same netlists: from `signoff sim` runs of the ota1, ota2, dac_static, dc
+and sine benches (design note 2.17), and for the benches whose netlists
+have not changed since, from the clean-clone run of beb3829, whose build
+folder was kept. Every analog figure of the modulator comes from the
 schematic with estimated wire loads. The reference_settling row comes
 from the extracted quantizer. The decoder's bench figures come from its
 RTL with the kit's cell models in Icarus, and its slack and routing
@@ -65,7 +66,7 @@ configuration follow the locked rows.
 | sndr | ≥ 62 dB | | | | | model | not built, pending |
 | sndr_mismatch | ≥ 56 dB | | | | | model | not built, pending |
 | sndr_stretch | ≥ 68 dB | | | | | model | stretch, the model is not built |
-| sndr_transistor | ≥ 62 dB | 66.80 | | | | sine | met |
+| sndr_transistor | ≥ 62 dB | 68.36 | | | | sine | met |
 | dc_error | ≤ 1 % FS | 0.651 | 0.521 | 0.521 | 0.521 | dc | met |
 | model_agreement | ≤ 0.75 % FS | | | | | dc | not built, pending |
 | offset_sigma_1 | ≤ 6 mV | 3.09 (sigma, 30 samples) | | | | offset | met on the schematic |
@@ -90,8 +91,8 @@ configuration follow the locked rows.
 | matrix_tau | ≤ 0.35 ns | 0.249 | 0.347 | 0.299 | 0.220 | matrix | met |
 | dc_error_slow_1v32 | ≤ 1 % FS | | 0.521 (1.32 V) | 0.521 (1.32 V) | | dc | met |
 | dc_bias_settled | ≤ 2 mV | 0.767 | 0.070 | 0.403 | 0.307 | dc | met |
-| int2_swing | ≤ 300 mV | 264.9 | | | | sine | met |
-| int1_swing | ≤ 300 mV | 190.0 | | | | sine | met |
+| int2_swing | ≤ 300 mV | 257.4 | | | | sine | met |
+| int1_swing | ≤ 300 mV | 186.1 | | | | sine | met |
 | dac_edge_charge | ≤ 0.33 fC | 0.182 | 0.181 | 0.477 | 0.399 | dac_edges | missed, pending |
 | dac_vrefp_supply_order | ≤ 100 uA | 70.0 | 64.0 | 62.9 | 79.2 | dac_static | met |
 | dac_gain_match | ± 0.25 % | -0.077 | 0.146 | 0.107 | -0.190 | dac_static | met |
@@ -133,7 +134,11 @@ took 1994 s and 94.8 core-minutes of CPU, the sine bench 32.4 of them
 187.9 core-minutes, the sine bench 64.6 of them, which misses the budget
 of 180 core-minutes and 60 for the longest bench; a machine of two cores
 of that speed needs about 95 minutes, and the row ci_cpu_budget is on
-the pending list. The studies below run outside CI, each writing
+the pending list. Both runs came before the row dc_error_slow_1v32 added
+two runs of the dc deck, about 18 minutes of one core each by the wall
+clock of the runs of design note 2.17; the CPU time of CI with them has
+not been measured alone. The
+studies below run outside CI, each writing
 `build/studies/NAME.txt`, and their figures are recorded in the design
 notes.
 
