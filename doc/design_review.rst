@@ -384,11 +384,21 @@ in the pending list again. Two cores of that speed would take about
 half the sum, near 95 minutes, inside the two hours (an estimate: no
 run on two cores was made). The budget's figures depend on the
 machine, and neither run is taken as the one that holds; the cost of
-the dc and sine decks has not been cut. Since 5d247d5 CI runs the dc
-deck at two more corners for the row dc_error_slow_1v32, about 18
-minutes of one core each by the wall clock of the one-thread runs of
-design note 2.17, which ran beside seven others; CI with them has not
-been timed alone.
+the dc and sine decks has not been cut.
+
+Since 5d247d5 CI runs the dc deck at six corners, two more for the row
+dc_error_slow_1v32. The ci-clean-run of f2ac804 ran under
+``/usr/bin/time``, alone on the eight cores of the machine of design
+note 2.17 (an empty HOME, CI=true, nothing else running but a sampler
+of the process table every 3 s). It took 2335 s, and 8645 s of user
+and 39 s of system time, 144.7 core-minutes. The samples give the sine
+bench 2272 s (37.9 minutes), the dc bench 4449 s in all and 818 s at
+most, the offset bench 865 s, dac_edges 373 s, settle 245 s and
+reference_settling 104 s. On that machine the budget holds, 144.7
+against 180 core-minutes and 37.9 against 60 minutes for the sine
+bench, and two cores would take about half the sum, near 72 minutes
+(an estimate: no run on two cores was made). On the machine of the
+93dd054 run it is missed, so ci_cpu_budget stays on the pending list.
 
 6 Findings on the corners landing
 ---------------------------------

@@ -134,11 +134,11 @@ took 1994 s and 94.8 core-minutes of CPU, the sine bench 32.4 of them
 187.9 core-minutes, the sine bench 64.6 of them, which misses the budget
 of 180 core-minutes and 60 for the longest bench; a machine of two cores
 of that speed needs about 95 minutes, and the row ci_cpu_budget is on
-the pending list. Both runs came before the row dc_error_slow_1v32 added
-two runs of the dc deck, about 18 minutes of one core each by the wall
-clock of the runs of design note 2.17; the CPU time of CI with them has
-not been measured alone. The
-studies below run outside CI, each writing
+the pending list. With the two dc runs of the row dc_error_slow_1v32
+added since, the clean-clone run of f2ac804, alone on eight cores, took
+2335 s and 144.7 core-minutes, the sine bench 37.9 of them (design
+review, section 5), inside the budget; two cores of that speed would
+need about 72 minutes. The studies below run outside CI, each writing
 `build/studies/NAME.txt`, and their figures are recorded in the design
 notes.
 
