@@ -320,24 +320,26 @@ failed, the cause and the fix. Figures name the run that gave them.
    reset each OTA rests in unity feedback at VCM and carries the input and
    DAC current through its gate, so the state at the release is set by
    the gate's resistance, not by the length of the reset. At
-   ss_m20C_1v08 (1.08 V), where both devices of a gate have the least
-   overdrive, it is 7.3 kohm small-signal, and INT1 stood at 76 mV
-   differential at the release; at every other crossing below, within
-   31 mV. The gates' junctions load each summing node: by ``signoff sim``
-   of the ota1, ota2 and dac_static benches at the four locked corners,
-   OTA1's UGB fell from 649.3 to 640.3 MHz at typ and its phase margin
-   from 74.6 to 73.8 degrees, OTA2's UGB from 399.0 to 389.6 MHz, every
-   row met, and dac_static did not move. The same benches at the four
+   ss_m20C_1v08 (1.08 V), where both devices of a gate are weakest, one
+   gate alone at its DC operating point is 7.3 kohm small-signal, and
+   INT1 stood at 76 mV differential at the release; at every other
+   crossing below, within 31 mV. The gates load each summing node. By
+   ``signoff sim`` of the ota1, ota2 and dac_static benches on the
+   netlists of 5d247d5 at the four locked corners, against the
+   clean-clone run of beb3829, OTA1's UGB fell from 649.3 to 640.3 MHz at
+   typ and its phase margin from 74.6 to 73.8 degrees, OTA2's UGB from
+   399.0 to 389.6 MHz, every row met, and dac_static did not move. The same benches at the four
    crossed corners of note 3.18 met every row, the least CMFB margin
    57.7 degrees for OTA1 at ss_bcs_85C_1v08. The sine deck at typ,
-   which starts from its operating point with RST_N low and so now from
-   an empty filter, gave 68.4 dB (71.9 dB from the behavioural loop on
-   the same record), INT1 186.1 mV and INT2 257.4 mV a side.
+   which starts from its operating point with RST_N low and so now near
+   rest, gave 68.4 dB (71.9 dB from the behavioural loop on the same
+   record), INT1 186.1 mV and INT2 257.4 mV a side.
 
-   ``signoff sim`` of the dc bench with the gates, at each crossing of
-   process, supply and temperature, gave the figures below (schematic,
-   estimated wire loads). At every crossing the codes after the release
-   read 3, 0, 1 and then the settled pattern of codes 2 and 3, so the
+   ``signoff sim`` of the dc bench on the netlists of 5d247d5, at each
+   crossing of process, supply and temperature, gave the figures below
+   (schematic, estimated wire loads; INT1 read from the deck's dc.dat
+   where RST_N crosses half of DVDD). At every crossing the codes after
+   the release read 3, 0, 1 and then the settled pattern of codes 2 and 3, so the
    loop leaves its reset state by the fourth code. The last two rows hold
    RST_N low for 401.25 ns in place of 201.25 ns, in a copy of the deck
    run to 1.86 us.
@@ -361,6 +363,48 @@ failed, the cause and the fix. Figures name the run that gave them.
    ss, wcs    1.32 V   -20 C   0.521 (long reset)   -14 mV
    ss, wcs    1.32 V   85 C    0.521 (long reset)   -10 mV
    =========  =======  ======  ===================  =================
+
+   ``make perturbed`` on the netlists of 5d247d5 (note 3.20 gives the
+   copies and the same table on the netlists of 4590b19, before the
+   gates) gave the figures below for the 512-code sine copies, eight at
+   a time on the eight cores. The netlists of 4590b19 and aefae3f are the
+   same, so the gates, and the start near rest that they give the sine
+   deck, are the only change. The copy phase60 at ff_m20C_1v32 and the six
+   dc copies had not finished when this note was written, and are not
+   recorded here.
+
+   ============  ============  ========  =========  ========  =========  =======
+   Copy          Corner        SNDR, dB  Loop, dB   INT2, mV  Diff, mV   CM, mV
+   ============  ============  ========  =========  ========  =========  =======
+   as committed  typ           71.7      75.5       253       163        94
+   as committed  ss_m20C_1v08  73.7      75.5       209       150        67
+   as committed  ss_85C_1v08   71.4      75.5       197       144        63
+   as committed  ff_m20C_1v32  75.4      75.5       315       209        111
+   duty45        typ           70.5      75.5       258       163        98
+   duty45        ss_m20C_1v08  67.1      75.5       208       147        68
+   duty45        ss_85C_1v08   64.1      75.5       200       144        65
+   duty45        ff_m20C_1v32  81.5      75.5       308       188        120
+   late_clock    typ           71.2      79.6       263       173        94
+   late_clock    ss_m20C_1v08  64.0      79.6       204       147        67
+   late_clock    ss_85C_1v08   69.5      79.6       195       142        63
+   late_clock    ff_m20C_1v32  75.3      79.6       315       205        111
+   phase60       typ           70.8      72.2       260       170        94
+   phase60       ss_m20C_1v08  64.3      72.2       210       152        67
+   phase60       ss_85C_1v08   59.4      72.2       200       148        63
+   ============  ============  ========  =========  ========  =========  =======
+
+   All 15 ran through. The copy phase60 at ss_85C_1v08 gave 59.4 dB on
+   transistors against 62 dB, 12.8 dB under the loop's figure for the
+   same record, where the same copy gave 70.1 dB before the gates. At the
+   ss corners three more copies fell 10.1 to 15.6 dB under the loop (64.0
+   to 69.5 dB), against at most 9.4 dB before the gates; at typ and
+   ff_m20C_1v32 the transistor figures, 70.5 to 81.5 dB, stay within
+   8.4 dB of the loop's. The cause
+   is not isolated. A suspect is the gates' overlap capacitance, which
+   ties each summing node and OTA output to RST and RSTB, held by
+   inverters on DVSS and DVDD, so the logic supply's bounce reaches the
+   integrators; receivers on AVDD and AVSS would remove that path. The
+   miss is listed in signoff/pending as perturbed_sndr_ss.
 
 3 Benches
 ---------

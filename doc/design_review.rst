@@ -388,9 +388,9 @@ the dc and sine decks has not been cut.
 
 Since 5d247d5 CI runs the dc deck at six corners, two more for the row
 dc_error_slow_1v32. The ci-clean-run of f2ac804 ran under
-``/usr/bin/time``, alone on the eight cores of the machine of design
-note 2.17 (an empty HOME, CI=true, nothing else running but a sampler
-of the process table every 3 s). It took 2335 s, and 8645 s of user
+``/usr/bin/time``, alone on the eight cores of the machine that ran
+the ``signoff sim`` runs of design note 2.17 (an empty HOME, CI=true,
+nothing else running but a sampler of the process table every 3 s). It took 2335 s, and 8645 s of user
 and 39 s of system time, 144.7 core-minutes. The samples give the sine
 bench 2272 s (37.9 minutes), the dc bench 4449 s in all and 818 s at
 most, the offset bench 865 s, dac_edges 373 s, settle 245 s and

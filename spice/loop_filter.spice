@@ -7,7 +7,7 @@
 * While RST_N is low a transmission gate shorts each integrating
 * capacitor, so each OTA rests in unity feedback at VCM whatever the
 * input and the reset code 3 of the DACs, and after any length of reset
-* the loop starts from an empty filter instead of two railed integrators.
+* the loop starts near rest instead of from two railed integrators.
 * Its current, input plus DAC at most 50 uA a side, flows in the gate.
 
 .subckt loop_filter VINP VINN S1P S1N O1P O1N S2P S2N O2P O2N RST_N AVDD AVSS DVDD DVSS
@@ -34,16 +34,17 @@ XRGN   O2P  S1N AVSS rppd w=0.5e-6 l=821e-6
 
 * ---- Reset of both integrators ---------------------------------------
 * Both ends of a gate sit at VCM, where NMOS and PMOS are weakest at
-* slow, -20 C and 1.08 V: 7.3 k small-signal there, 0.6 k at 1.32 V. At
-* the 12.5 uA of a half-scale input that leaves under 0.1 V a side,
-* inside the running swing of either integrator. Off, a gate leaks under
-* 1 nA at fast and 85 C. Drains on the summing nodes, the smaller
-* junction. The PMOS wells sit on AVDD, away from the logic supply.
+* slow, -20 C and 1.08 V: 7.3 k small-signal there, 0.6 k at 1.32 V
+* (one gate alone at its DC operating point). At the 12.5 uA of a
+* half-scale input that leaves under 0.1 V a side, inside the running
+* swing of either integrator. Off, a gate leaks under 1 nA at fast and
+* 85 C. Drains on the summing nodes, the smaller junction. The PMOS
+* wells sit on AVDD, away from the logic supply.
 XRR1   RST   RST_N DVSS  DVSS  sg13_lv_nmos w=1u  l=0.13u      as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ receiver, one small gate on the pin
 XRR2   RST   RST_N DVDD  DVDD  sg13_lv_pmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XRB1   RSTB  RST   DVSS  DVSS  sg13_lv_nmos w=1u  l=0.13u      as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ complement for the PMOS gates; RST carries about 40 fF of gate, RSTB 80
+XRB1   RSTB  RST   DVSS  DVSS  sg13_lv_nmos w=1u  l=0.13u      as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ complement for the PMOS gates; small, as the gates switch once a reset and their edges do not matter
 XRB2   RSTB  RST   DVDD  DVDD  sg13_lv_pmos w=2u  l=0.13u      as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XT1PN  S1P   RST   O1N   AVSS  sg13_lv_nmos w=8u  l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   $ across C1P, N and P 1 : 2 for equal strength at VCM
+XT1PN  S1P   RST   O1N   AVSS  sg13_lv_nmos w=8u  l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   $ across C1P, 8u for the 7.3 k above, PMOS twice as wide for its lower mobility
 XT1PP  S1P   RSTB  O1N   AVDD  sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XT1NN  S1N   RST   O1P   AVSS  sg13_lv_nmos w=8u  l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   $ across C1N
 XT1NP  S1N   RSTB  O1P   AVDD  sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u

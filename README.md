@@ -16,14 +16,15 @@ output level, in place of the active adder ahead of the quantizer.
 The loop filter is a cascade of two active-RC integrators with
 switched-resistor feedback DACs and one resonator resistor. While RST_N
 is low a transmission gate across each integrating capacitor holds both
-integrators at rest, so that after a reset of any length the loop starts
-from an empty filter and leaves the reset code within a few cycles. The
-decoder registers the code on the falling clock edge in five flip-flops
-and drives the DACs, and through one buffer for each one-hot line and one
-for its complement, the 24 cells of the matrix. Each DAC bit enters its unit
-through a receiver inverter, so that its edges hardly follow the routed
-load. The IP carries 40 pF of decoupling on AVDD and on DVDD, half of each
-behind 11 ohm, against the resonance of the bond wires. The three
+integrators near rest, so that after a reset of any length the loop
+starts within tens of millivolts of rest and leaves the reset code within
+a few cycles (design note 2.17). The decoder registers the code on the
+falling clock edge in five flip-flops and drives the DACs, and through
+one buffer for each one-hot line and one for its complement, the 24 cells
+of the matrix. Each DAC bit enters its unit through a receiver inverter,
+so that its edges hardly follow the routed load. The IP carries 40 pF
+of decoupling on AVDD and on DVDD, half of each behind 11 ohm, against
+the resonance of the bond wires. The three
 comparators are split-tail StrongARM latches, each input pair on a tail of
 its own. The quantizer, with its matrix and ladder, is drawn from the
 kit's PCells in 131.3 x 79.0 um (`doc/quantizer_layout.png`).
@@ -42,67 +43,65 @@ kit's PCells in 131.3 x 79.0 um (`doc/quantizer_layout.png`).
 
 ## 2 Results
 
-The table below gives every row of the sign-off. Its figures are those
-of one run of `.ci/run` on a clean clone of commit 5d247d5, with an empty
-HOME (2487 s on eight cores, SIGNOFF OPEN for the modulator with 30 of
-35 rows passed and every failure on the pending list, SIGNOFF PASS for
-the drawn quantizer). That run's report keeps each row's worst figure
-and the range over its corners, and each of those figures is in the
-table. The figures at the other corners come from the same decks on the
-same netlists: from `signoff sim` runs of the ota1, ota2, dac_static, dc
-and sine benches (design note 2.17), and for the benches whose netlists
-have not changed since, from the clean-clone run of beb3829, whose build
-folder was kept. Every analog figure of the modulator comes from the
-schematic with estimated wire loads. The reference_settling row comes
-from the extracted quantizer. The decoder's bench figures come from its
-RTL with the kit's cell models in Icarus, and its slack and routing
-figures from the project's gate netlist placed and routed by the
-OpenROAD flow, with the wire parasitics that the flow extracts. No figure
-comes from the loop model yet. The rows of the project's own
-configuration follow the locked rows.
+The table below gives every row of the sign-off as the report of one
+run of `.ci/run` on a clean clone of commit 8ee1fee gives it, with an
+empty HOME (2218 s on eight cores, SIGNOFF OPEN for the modulator with 30
+of 35 rows passed and every failure on the pending list, SIGNOFF PASS for
+the drawn quantizer): each row's worst figure, the corner that gave it,
+and the range over the corners that the row runs at, rounded to four
+digits. Its circuits and benches are those of 5d247d5, as are those of
+later commits, which changed comments and documents alone. Every analog
+figure of the modulator comes from the schematic with estimated wire
+loads. The reference_settling row comes from the extracted quantizer.
+The decoder's bench figures come from its RTL with the kit's cell models
+in Icarus, and its slack and routing figures from the project's gate
+netlist placed and routed by the OpenROAD flow, with the wire parasitics
+that the flow extracts. No figure comes from the loop model yet. The rows
+of the project's own configuration follow the locked rows. Design note
+2.17 gives dc_error at each crossing of process, supply and temperature.
 
-| Row | Limit | typ | ss_m20C_1v08 | ss_85C_1v08 | ff_m20C_1v32 | Bench | Status |
-|---|---|---|---|---|---|---|---|
-| sndr | ≥ 62 dB | | | | | model | not built, pending |
-| sndr_mismatch | ≥ 56 dB | | | | | model | not built, pending |
-| sndr_stretch | ≥ 68 dB | | | | | model | stretch, the model is not built |
-| sndr_transistor | ≥ 62 dB | 68.36 | | | | sine | met |
-| dc_error | ≤ 1 % FS | 0.651 | 0.521 | 0.521 | 0.521 | dc | met |
-| model_agreement | ≤ 0.75 % FS | | | | | dc | not built, pending |
-| offset_sigma_1 | ≤ 6 mV | 3.09 (sigma, 30 samples) | | | | offset | met on the schematic |
-| offset_sigma_2 | ≤ 6 mV | 3.74 (sigma, 30 samples) | | | | offset | met on the schematic |
-| offset_sigma_3 | ≤ 6 mV | 2.95 (sigma, 30 samples) | | | | offset | met on the schematic |
-| threshold_settling | ≤ 2.5 ns | 1.352 | 1.811 | 1.870 | 0.948 | settle | met on the schematic; missed at ss_m20C_1v08 on the extracted quantizer behind the decoder with the top level's DAC loads, pending |
-| ota1_ugb | ≥ 400 MHz | 640.3 | 459.2 | 477.5 | 863.7 | ota1 | met |
-| ota1_pm | ≥ 55 deg | 73.8 | 76.2 | 77.4 | 69.3 | ota1 | met |
-| ota1_cmfb_pm | ≥ 55 deg | 68.1 | 69.9 | 67.4 | 66.7 | ota1 | met |
-| ota2_ugb | ≥ 250 MHz | 389.6 | 287.2 | 295.5 | 514.4 | ota2 | met |
-| ota2_pm | ≥ 55 deg | 73.4 | 75.2 | 76.7 | 69.6 | ota2 | met |
-| ota2_cmfb_pm | ≥ 55 deg | 68.5 | 70.2 | 67.5 | 67.1 | ota2 | met |
-| bias_startup | ≤ 2 us | 0.038 | 0.025 | 0.066 | 0.017 | startup | met |
-| power | ≤ 6 mW | 3.77 | | | | dc | met |
-| decoder_bench | ≤ 0 | 0 | | | | logic | met |
-| decoder_reset | ≤ 0 | 0 | | | | logic | met |
-| decoder_setup_slack | ≥ 0 ns | -0.364 (slow library, 5 % derate, port loads) | | | | flow | missed, pending (design note 4.3) |
-| decoder_hold_slack | ≥ 0 ns | 1.209 (fast library, 5 % derate) | | | | flow | met |
-| decoder_route_violations | ≤ 0 | 0 | | | | flow | met |
-| ota1_swing_gain | ≥ 45 dB | 56.5 | 58.6 | 49.7 | 60.8 | ota1_swing | met |
-| ota2_swing_gain | ≥ 45 dB | 54.2 | 54.7 | 47.9 | 58.0 | ota2_swing | met |
-| matrix_tau | ≤ 0.35 ns | 0.249 | 0.347 | 0.299 | 0.220 | matrix | met |
-| dc_error_slow_1v32 | ≤ 1 % FS | | 0.521 (1.32 V) | 0.521 (1.32 V) | | dc | met |
-| dc_bias_settled | ≤ 2 mV | 0.767 | 0.070 | 0.403 | 0.307 | dc | met |
-| int2_swing | ≤ 300 mV | 257.4 | | | | sine | met |
-| int1_swing | ≤ 300 mV | 186.1 | | | | sine | met |
-| dac_edge_charge | ≤ 0.33 fC | 0.182 | 0.181 | 0.477 | 0.399 | dac_edges | missed, pending |
-| dac_vrefp_supply_order | ≤ 100 uA | 70.0 | 64.0 | 62.9 | 79.2 | dac_static | met |
-| dac_gain_match | ± 0.25 % | -0.077 | 0.146 | 0.107 | -0.190 | dac_static | met |
-| dac1_unit0_mismatch | ≤ 0.12 % | 0.051 (sigma, 30 samples, 1.08 V, -20 C) | | | | dac_mismatch | met |
-| dac1_unit1_mismatch | ≤ 0.12 % | 0.042 (sigma, 30 samples, 1.08 V, -20 C) | | | | dac_mismatch | met |
-| dac1_unit2_mismatch | ≤ 0.12 % | 0.052 (sigma, 30 samples, 1.08 V, -20 C) | | | | dac_mismatch | met |
-| reference_settling (quantizer) | ≤ 2.5 ns | 0.975 | 1.825 | 1.595 | 0.645 | reference_settling | met on the extracted layout |
+| Row | Limit | Worst figure | At | Range over the corners | Bench | Status |
+|---|---|---|---|---|---|---|
+| sndr | ≥ 62 dB |  |  |  | model | not built, pending |
+| sndr_mismatch | ≥ 56 dB |  |  |  | model | not built, pending |
+| sndr_stretch | ≥ 68 dB |  |  |  | model | stretch, the model is not built |
+| sndr_transistor | ≥ 62 dB | 68.36 | typ | one corner | sine | met |
+| dc_error | ≤ 1 % FS | 0.651 | typ | 0.5208 to 0.651 (4 corners) | dc | met |
+| model_agreement | ≤ 0.75 % FS | | | | dc | not built, pending |
+| offset_sigma_1 | ≤ 6 mV | 3.088 (sigma, 30 samples) | typ | one corner | offset | met on the schematic |
+| offset_sigma_2 | ≤ 6 mV | 3.741 (sigma, 30 samples) | typ | one corner | offset | met on the schematic |
+| offset_sigma_3 | ≤ 6 mV | 2.947 (sigma, 30 samples) | typ | one corner | offset | met on the schematic |
+| threshold_settling | ≤ 2.5 ns | 1.87 | ss_85C_1v08 | 0.9484 to 1.87 (4 corners) | settle | met on the schematic; missed at ss_m20C_1v08 on the extracted quantizer behind the decoder with the top level's DAC loads, pending |
+| ota1_ugb | ≥ 400 MHz | 459.2 | ss_m20C_1v08 | 459.2 to 863.7 (4 corners) | ota1 | met |
+| ota1_pm | ≥ 55 deg | 69.34 | ff_m20C_1v32 | 69.34 to 77.41 (4 corners) | ota1 | met |
+| ota1_cmfb_pm | ≥ 55 deg | 66.66 | ff_m20C_1v32 | 66.66 to 69.88 (4 corners) | ota1 | met |
+| ota2_ugb | ≥ 250 MHz | 287.2 | ss_m20C_1v08 | 287.2 to 514.4 (4 corners) | ota2 | met |
+| ota2_pm | ≥ 55 deg | 69.59 | ff_m20C_1v32 | 69.59 to 76.69 (4 corners) | ota2 | met |
+| ota2_cmfb_pm | ≥ 55 deg | 67.11 | ff_m20C_1v32 | 67.11 to 70.16 (4 corners) | ota2 | met |
+| bias_startup | ≤ 2 us | 0.06631 | ss_85C_1v08 | 0.01721 to 0.06631 (4 corners) | startup | met |
+| power | ≤ 6 mW | 3.774 | typ | one corner | dc | met |
+| decoder_bench | ≤ 0 | 0 | Icarus | one run | logic | met |
+| decoder_reset | ≤ 0 | 0 | Icarus | one run | logic | met |
+| decoder_setup_slack | ≥ 0 ns | -0.3644 | slow library, 5 % derate, port loads | one run | flow | missed, pending (design note 4.3) |
+| decoder_hold_slack | ≥ 0 ns | 1.209 | fast library, 5 % derate | one run | flow | met |
+| decoder_route_violations | ≤ 0 | 0 | routed | one run | flow | met |
+| ota1_swing_gain | ≥ 45 dB | 49.68 | ss_85C_1v08 | 49.68 to 60.84 (4 corners) | ota1_swing | met |
+| ota2_swing_gain | ≥ 45 dB | 47.86 | ss_85C_1v08 | 47.86 to 58.01 (4 corners) | ota2_swing | met |
+| matrix_tau | ≤ 0.35 ns | 0.3471 | ss_m20C_1v08 | 0.2205 to 0.3471 (4 corners) | matrix | met |
+| dc_error_slow_1v32 | ≤ 1 % FS | 0.5208 | ss_m20C_1v08 dvdd=1.32 vdd=1.32 | 0.5208 to 0.5208 (2 corners) | dc | met |
+| dc_bias_settled | ≤ 2 mV | 0.7674 | typ | 0.0698 to 0.7674 (4 corners) | dc | met |
+| int2_swing | ≤ 300 mV | 257.4 | typ | one corner | sine | met |
+| int1_swing | ≤ 300 mV | 186.1 | typ | one corner | sine | met |
+| dac_edge_charge | ≤ 0.33 fC | 0.4775 | ss_85C_1v08 | 0.1809 to 0.4775 (4 corners) | dac_edges | missed, pending |
+| dac_vrefp_supply_order | ≤ 100 uA | 79.24 | ff_m20C_1v32 | 62.89 to 79.24 (4 corners) | dac_static | met |
+| dac_gain_match | ± 0.25 % | -0.1897 | ff_m20C_1v32 | -0.1897 to 0.1461 (4 corners) | dac_static | met |
+| dac1_unit0_mismatch | ≤ 0.12 % | 0.0515 (sigma, 30 samples) | typ dvdd=1.08 temp=-20 | one corner | dac_mismatch | met |
+| dac1_unit1_mismatch | ≤ 0.12 % | 0.04155 (sigma, 30 samples) | typ dvdd=1.08 temp=-20 | one corner | dac_mismatch | met |
+| dac1_unit2_mismatch | ≤ 0.12 % | 0.05165 (sigma, 30 samples) | typ dvdd=1.08 temp=-20 | one corner | dac_mismatch | met |
+| reference_settling (quantizer) | ≤ 2.5 ns | 1.825 | ss_m20C_1v08 | 0.645 to 1.825 (4 corners) | reference_settling | met on the extracted layout |
 
-The drawn quantizer (`signoff/quantizer.toml`) passed DRC with no error
-and LVS with 214 devices and 58 ports matched, holds 10372 um2 and
+In the same run the drawn quantizer (`signoff/quantizer.toml`) passed
+DRC with no error and LVS with 214 devices and 58 ports matched, holds 10372 um2 and
 1139 fF of extracted wiring, and its planted fault of two crossed ladder
 taps was caught by LVS. The offset and settle rows of the specification
 judge the extracted quantizer, so they are met here on the schematic
@@ -190,7 +189,11 @@ ff_m20C_1v32 (design note 2.12). At the crossed corners, outside CI,
 dac_edge_charge misses its limit at 85 C and 1.08 V, and the sine deck
 at ss_bcs_85C_1v08 takes INT2 to 304.4 mV a side against the 300 mV of
 int2_swing for under a nanosecond after the clock edges (design note
-3.18); every other row of the study is met there.
+3.18); every other row of the study is met there. The 512-code sine
+copies of `make perturbed`, with the reset gates of the integrators, gave
+as little as 59.4 dB on transistors at ss_85C_1v08 against 62 dB, and
+the cause is not isolated (design note 2.17, listed as
+perturbed_sndr_ss).
 Under the chip's port loads the decoder misses its setup budget by
 0.364 ns at the slow library (design note 4.3). The settle row fails at
 ss_m20C_1v08 on the extracted quantizer with the chip's DAC loads, from
